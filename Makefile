@@ -1,0 +1,24 @@
+CONFIG := signoff/cobcurrentsigma.toml
+PYTHON ?= python3
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: setup modulator test signoff benches clean
+
+setup:
+	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
+
+# Modulator at Iin = 0.3 uA, typical corner; prints its density error.
+modulator: setup
+	signoff sim $(CONFIG) modulator --corner tt --at iin=0.3u
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+benches:
+	signoff sim $(CONFIG) integrators noise gain input_loop --corner tt
+
+clean:
+	rm -rf build

@@ -1,0 +1,34 @@
+* cobcurrentsigma: second-order continuous-time current-mode delta-sigma modulator
+.subckt cobcurrentsigma VDD VSS IIN IREF CLK RST DOUT
+
+* INPUT PATH
+xstage VDD VSS IIN cgdrain rgc rgc ib_stage input_stage
+xmirror VDD VSS cgdrain s1 VSS RST ib_mirror input_mirror
+
+* LOOP FILTER
+xi1 VDD VSS s1 s2 RST ib_int1 integrator1
+xi2 VDD VSS s2 cmpp cmpn RST ib_int2 integrator2
+
+* DECISION
+xcmp VDD VSS cmpp cmpn CLK RST q qb comparator
+xlatch VDD VSS q qb CLK RST b bb DOUT retiming_latch
+
+* FEEDBACK AND BIAS
+xdac VDD VSS IREF nref s1 s2 VDD b bb RST ib_dac dac
+xbias VDD VSS nref RST ib_int1 ib_int2 s2 ib_stage ib_mirror ib_dac bias
+
+* WIRE LOADS
+* Estimates for routing between blocks, replaced by extraction once the core is drawn.
+cw1 s1 VSS 20f
+cw2 s2 VSS 20f
+cw3 cgdrain VSS 10f
+cw4 cmpp VSS 5f
+cw5 cmpn VSS 5f
+cw6 q VSS 3f
+cw7 qb VSS 3f
+cw8 b VSS 10f
+cw9 bb VSS 10f
+cw10 nref VSS 10f
+cw11 RST VSS 20f
+cw12 CLK VSS 10f
+.ends cobcurrentsigma

@@ -1,0 +1,52 @@
+"""Post-processing of tb/gain.sp: full-scale gain error between the input mirror and the DAC."""
+
+import os
+import sys
+
+from cobcurrentsigma import measure
+
+IREF = 1e-6
+LOW, HIGH = 0.1e-6, 0.9e-6
+
+
+def gain_error_pct(mirror_low, mirror_high, dac, iref=IREF, low=LOW, high=HIGH):
+    """Error of the density's slope, (mirror gain) / (DAC current / Iref) - 1, in percent.
+
+    The mirror's gain is its slope between the two input currents, so its offset is left out."""
+    if high <= low or dac <= 0:
+        raise measure.MeasureError("need two rising input currents and a DAC current")
+    slope = (mirror_high - mirror_low) / (high - low)
+    return 100.0 * (slope * iref / dac - 1.0)
+
+
+def figures(folder):
+    read = {}
+    for case in ("lo_mid", "hi_mid", "lo_up", "hi_up", "lo_down", "hi_down"):
+        read[case] = measure.read_values(os.path.join(folder, f"gain_{case}.txt"),
+                                         ["mirror", "dac", "level"])
+    mirror = {case: values[0] for case, values in read.items()}
+    dac = {case: values[1] for case, values in read.items()}
+    slope = (mirror["hi_mid"] - mirror["lo_mid"]) / (HIGH - LOW)
+    return {
+        "gain_error_pct": gain_error_pct(mirror["lo_mid"], mirror["hi_mid"], dac["lo_mid"]),
+        "mirror_offset_na": 1e9 * (mirror["lo_mid"] - slope * LOW),
+        "mirror_swing_pct": 100.0 * (mirror["hi_up"] - mirror["hi_down"]) / mirror["hi_mid"],
+        "dac_swing_pct": 100.0 * (dac["lo_up"] - dac["lo_down"]) / dac["lo_mid"],
+        "node_level_v": read["lo_mid"][2],
+    }
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else None)
+    if not folder:
+        sys.exit("bench_gain: no SIGNOFF_DIR and no folder given")
+    try:
+        values = figures(folder)
+    except (OSError, measure.MeasureError) as error:
+        sys.exit(f"bench_gain: {error}")
+    for name, value in values.items():
+        print(f"{name} = {measure.finite(value, name):.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,61 @@
+"""Post-processing of tb/modulator.sp: prints the modulator's figures."""
+
+import os
+import sys
+
+import numpy as np
+
+from cobcurrentsigma import measure
+
+C1 = 45e-12
+C2 = 15e-12
+IREF = 1e-6
+SETTLE = 32
+COUNT = 128
+
+
+def figures(folder):
+    iin, release, period, vdd = measure.read_values(
+        os.path.join(folder, "mod_params.txt"), ["p_iin", "p_trel", "p_period", "p_vdd"])
+    sweep1, (iv1,) = measure.read_columns(os.path.join(folder, "mod_iv1.txt"), 1)
+    sweep2, (iv2,) = measure.read_columns(os.path.join(folder, "mod_iv2.txt"), 1)
+    time, (clock, dout, state1, state2, rep1, rep2, supply) = measure.read_columns(
+        os.path.join(folder, "mod_tran.txt"), 7)
+
+    ones, _ = measure.count_ones(time, clock, dout, vdd, release, SETTLE, COUNT)
+    after = time >= release
+    window_start = release + SETTLE * period
+    window_stop = window_start + COUNT * period
+    level1 = float(np.mean(rep1[after]))
+    level2 = float(np.mean(rep2[after]))
+    start1 = float(np.interp(release, time, state1)) - float(np.interp(release, time, rep1))
+    start2 = float(np.interp(release, time, state2)) - float(np.interp(release, time, rep2))
+
+    result = {
+        "density_error": measure.density_error(ones, COUNT, iin, IREF),
+        "ones": ones,
+        "power_uw": measure.mean_power_uw(time, supply, vdd, window_start, window_stop),
+        "int1_bias_ratio": measure.bias_ratio(state1[after], level1, sweep1, iv1),
+        "int2_bias_ratio": measure.bias_ratio(state2[after], level2, sweep2, iv2),
+        "int1_release_offset_mv": 1e3 * start1,
+        "int2_release_offset_mv": 1e3 * start2,
+        "x1_at_release": measure.state_units(start1, C1, IREF, period),
+        "x2_at_release": measure.state_units(-start2, C2, IREF, period),
+    }
+    return {name: measure.finite(float(value), name) for name, value in result.items()}
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else None)
+    if not folder:
+        sys.exit("bench_modulator: no SIGNOFF_DIR and no folder given")
+    try:
+        values = figures(folder)
+    except (OSError, measure.MeasureError) as error:
+        sys.exit(f"bench_modulator: {error}")
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,150 @@
+"""Figures of the modulator bench, computed from the waveforms that the decks write."""
+
+import math
+import re
+
+import numpy as np
+
+
+class MeasureError(RuntimeError):
+    """A figure cannot be computed from the data given."""
+
+
+# FILE READING
+
+def read_columns(path, count, min_rows=2):
+    """Read an ngspice wrdata file of `count` vectors: (scale, value) pairs on every line."""
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 2 * count:
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {2 * count}")
+            try:
+                values = [float(field) for field in fields]
+            except ValueError as error:
+                raise MeasureError(f"{path}:{number}: {error}") from None
+            rows.append(values)
+    if len(rows) < min_rows:
+        raise MeasureError(f"{path}: {len(rows)} rows")
+    data = np.array(rows)
+    scale = data[:, 0]
+    for column in range(2, 2 * count, 2):
+        if not np.array_equal(data[:, column], scale):
+            raise MeasureError(f"{path}: vectors do not share one scale")
+    if not np.all(np.diff(scale) > 0):
+        raise MeasureError(f"{path}: scale is not increasing")
+    return scale, [data[:, column] for column in range(1, 2 * count, 2)]
+
+
+def read_values(path, names):
+    """Read `name = value` lines (ngspice print output) and return the named values."""
+    found = {}
+    pattern = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*(\S+)\s*$")
+    with open(path) as handle:
+        for line in handle:
+            match = pattern.match(line)
+            if match:
+                try:
+                    found[match.group(1).lower()] = float(match.group(2))
+                except ValueError:
+                    raise MeasureError(f"{path}: {line.strip()!r} is not a number") from None
+    missing = [name for name in names if name.lower() not in found]
+    if missing:
+        raise MeasureError(f"{path}: missing {', '.join(missing)}")
+    return [found[name.lower()] for name in names]
+
+
+# EDGES AND COUNTS
+
+def rising_edges(time, signal, threshold):
+    """Times at which `signal` crosses `threshold` going up, linearly interpolated."""
+    above = signal >= threshold
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = signal[index], signal[index + 1]
+    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+
+
+def count_ones(time, clock, data, vdd, release, settle=32, count=128, guard=20e-9):
+    """Ones of `data` read at the rising clock edges after `release`.
+
+    The first `settle` edges are skipped and the next `count` are read, each `guard`
+    before its edge, where the output is stable. Returns (ones, read bits)."""
+    edges = rising_edges(time, clock, vdd / 2)
+    edges = edges[edges > release]
+    if len(edges) < settle + count:
+        raise MeasureError(f"{len(edges)} rising edges after release, {settle + count} needed")
+    window = edges[settle:settle + count]
+    bits = np.interp(window - guard, time, data) > vdd / 2
+    return int(bits.sum()), bits
+
+
+def density_error(ones, count, iin, iref):
+    """Magnitude of the ones-density error against Iin/Iref."""
+    if count <= 0 or iref <= 0:
+        raise MeasureError("count and reference must be positive")
+    return abs(ones / count - iin / iref)
+
+
+def mean_power_uw(time, supply_current, vdd, start, stop):
+    """Mean supply power in uW between `start` and `stop`, from the current into the chip."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError("power window outside the waveform")
+    inside = (time >= start) & (time <= stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    i = np.interp(t, time, supply_current)
+    mean = np.trapezoid(i, t) / (stop - start)
+    return mean * vdd * 1e6
+
+
+# BIAS USE
+
+def bias_ratio(state, level, sweep, current, share=0.9):
+    """Peak use of an integrator's branch bias by its state.
+
+    `sweep` and `current` are the cell's own output I-V with its state node forced, `level` is
+    the operating point (its replica level) and `state` the state node's voltage over the run.
+    The state current is I(V) - I(level), and the branch bias is IB = I(level). Up to `share` of
+    IB the ratio is |state current| / IB. Past that point the I-V may clip, so the ratio goes on
+    growing with the voltage excursion, scaled to reach `share` at the `share` point."""
+    sweep = np.asarray(sweep, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if len(sweep) < 3 or not np.all(np.diff(sweep) > 0):
+        raise MeasureError("I-V sweep must increase")
+    if not np.all(np.diff(current) >= 0):
+        raise MeasureError("I-V is not monotonic")
+    if not sweep[0] <= level <= sweep[-1]:
+        raise MeasureError("operating point outside the I-V sweep")
+    bias = float(np.interp(level, sweep, current))
+    if bias <= 0:
+        raise MeasureError("no branch current at the operating point")
+    low_target, high_target = bias * (1 - share), bias * (1 + share)
+    if current[0] > low_target or current[-1] < high_target:
+        raise MeasureError("I-V sweep does not reach the bias limits")
+    low = float(np.interp(low_target, current, sweep))
+    high = float(np.interp(high_target, current, sweep))
+
+    state = np.asarray(state, dtype=float)
+    if state.size == 0:
+        raise MeasureError("no state samples")
+    ratio = np.abs(np.interp(state, sweep, current) - bias) / bias
+    beyond_low = state < low
+    beyond_high = state > high
+    ratio[beyond_low] = share * (level - state[beyond_low]) / (level - low)
+    ratio[beyond_high] = share * (state[beyond_high] - level) / (high - level)
+    return float(ratio.max())
+
+
+def state_units(voltage, capacitance, iref, period):
+    """A state voltage in the loop's normalised units, x = C * V / ((Iref / 2) * T)."""
+    return voltage * capacitance / (iref / 2 * period)
+
+
+def finite(value, name):
+    """Refuse a figure that is not a finite number."""
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is not finite")
+    return value

@@ -1,0 +1,235 @@
+import numpy as np
+import pytest
+
+from cobcurrentsigma import measure
+
+PERIOD = 1.953125e-6
+VDD = 1.2
+
+
+def clock_wave(cycles, start=0.0, points=40):
+    """A clock with rising edges at start + (k + 1/2) * PERIOD and falling ones at start + k * PERIOD."""
+    time = start + np.linspace(0, cycles * PERIOD, cycles * points + 1)
+    phase = ((time - start) / PERIOD) % 1.0
+    return time, np.where(phase >= 0.5, VDD, 0.0)
+
+
+def data_wave(time, bits, start=0.0):
+    """Bits that change on the falling edges, bit k held from start + k * PERIOD."""
+    index = np.clip(((time - start) // PERIOD).astype(int), 0, len(bits) - 1)
+    return np.asarray(bits, dtype=float)[index] * VDD
+
+
+# FILE READING
+
+def test_read_columns_pairs(tmp_path):
+    path = tmp_path / "w.txt"
+    path.write_text(" 0 1 0 5\n 1 2 1 6\n 2 3 2 7\n")
+    scale, (first, second) = measure.read_columns(path, 2)
+    assert list(scale) == [0, 1, 2]
+    assert list(first) == [1, 2, 3]
+    assert list(second) == [5, 6, 7]
+
+
+@pytest.mark.parametrize("text", [
+    " 0 1 0 5\n 1 2 1\n",          # short line
+    " 0 1 0 5\n 1 x 1 6\n",        # not a number
+    " 0 1 0 5\n 1 2 3 6\n",        # scales differ
+    " 0 1 0 5\n",                  # one row
+    "",                            # empty
+])
+def test_read_columns_refuses_garbled(tmp_path, text):
+    path = tmp_path / "w.txt"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(path, 2)
+
+
+def test_read_columns_missing_file(tmp_path):
+    with pytest.raises(OSError):
+        measure.read_columns(tmp_path / "none.txt", 1)
+
+
+def test_read_values(tmp_path):
+    path = tmp_path / "p.txt"
+    path.write_text("p_iin = 3.000000e-07\np_vdd = 1.200000e+00\n")
+    assert measure.read_values(path, ["p_vdd", "p_iin"]) == [1.2, 3e-7]
+    with pytest.raises(measure.MeasureError):
+        measure.read_values(path, ["p_trel"])
+    path.write_text("p_iin = nope\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_values(path, ["p_iin"])
+
+
+# EDGES AND COUNTS
+
+def test_rising_edges_only_rising():
+    time, clock = clock_wave(4)
+    edges = measure.rising_edges(time, clock, VDD / 2)
+    assert np.allclose(edges, (np.arange(4) + 0.5) * PERIOD, atol=PERIOD / 40)
+
+
+def test_count_ones_known_pattern():
+    bits = [1, 0, 0] * 60
+    time, clock = clock_wave(len(bits))
+    data = data_wave(time, bits)
+    ones, read = measure.count_ones(time, clock, data, VDD, release=0.0, settle=3, count=120)
+    assert ones == 40
+    assert list(read[:3]) == [True, False, False]
+
+
+def test_count_ones_reads_at_rising_edge_not_falling():
+    # A bit that is high only in the second half of its period is seen at the rising edge.
+    time, clock = clock_wave(200)
+    data = np.where(clock > VDD / 2, VDD, 0.0)
+    ones, _ = measure.count_ones(time, clock, data, VDD, release=0.0, settle=0, count=128,
+                                 guard=-PERIOD / 8)
+    assert ones == 128
+    ones, _ = measure.count_ones(time, clock, data, VDD, release=0.0, settle=0, count=128,
+                                 guard=PERIOD / 8)
+    assert ones == 0
+
+
+def test_count_ones_skips_settling_after_release():
+    bits = [1] * 40 + [0] * 160
+    time, clock = clock_wave(len(bits))
+    data = data_wave(time, bits)
+    ones, _ = measure.count_ones(time, clock, data, VDD, release=0.0, settle=32, count=128)
+    assert ones == 8
+    ones, _ = measure.count_ones(time, clock, data, VDD, release=10 * PERIOD, settle=32, count=128)
+    assert ones == 0
+
+
+def test_count_ones_too_few_edges():
+    time, clock = clock_wave(100)
+    with pytest.raises(measure.MeasureError):
+        measure.count_ones(time, clock, clock, VDD, release=0.0)
+
+
+def test_density_error_is_a_magnitude():
+    assert measure.density_error(40, 128, 0.3e-6, 1e-6) == pytest.approx(40 / 128 - 0.3)
+    low = measure.density_error(30, 128, 0.3e-6, 1e-6)
+    assert low == pytest.approx(0.3 - 30 / 128)
+    assert low > 0.015
+    assert measure.density_error(38, 128, 0.3e-6, 1e-6) < measure.density_error(76, 128, 0.3e-6, 1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.density_error(1, 0, 0.3e-6, 1e-6)
+
+
+def test_mean_power():
+    time = np.linspace(0, 1e-3, 101)
+    current = np.full_like(time, 10e-6)
+    assert measure.mean_power_uw(time, current, 1.2, 0.2e-3, 0.8e-3) == pytest.approx(12.0)
+    current[time > 0.5e-3] = 20e-6
+    assert measure.mean_power_uw(time, current, 1.2, 0.6e-3, 1e-3) == pytest.approx(24.0)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_power_uw(time, current, 1.2, 0.5e-3, 2e-3)
+
+
+# BIAS USE
+
+BIAS = 0.3e-6
+LEVEL = 0.55
+SWEEP = np.linspace(0, 1.2, 601)
+
+
+def linear_iv(slope=1.5e-6):
+    return np.clip(BIAS + slope * (SWEEP - LEVEL), 0, None) + 1e-15 * SWEEP
+
+
+def test_bias_ratio_linear_both_orders():
+    iv = linear_iv()
+    up = LEVEL + np.array([0.0, 0.1, 0.02])
+    down = LEVEL - np.array([0.0, 0.12, 0.03])
+    assert measure.bias_ratio(up, LEVEL, SWEEP, iv) == pytest.approx(0.5, rel=1e-3)
+    assert measure.bias_ratio(down, LEVEL, SWEEP, iv) == pytest.approx(0.6, rel=1e-3)
+    assert measure.bias_ratio(np.concatenate([up, down]), LEVEL, SWEEP, iv) == pytest.approx(0.6, rel=1e-3)
+    assert measure.bias_ratio(np.concatenate([down, up]), LEVEL, SWEEP, iv) == pytest.approx(0.6, rel=1e-3)
+    assert measure.bias_ratio(LEVEL + np.array([0.1, -0.03]), LEVEL, SWEEP, iv) == pytest.approx(0.5, rel=1e-3)
+
+
+def test_bias_ratio_keeps_growing_past_cut_off():
+    # The I-V clips at zero 0.2 V below the operating point. A state 0.4 V below reads 2.0,
+    # although its current alone would read 1.0.
+    iv = linear_iv()
+    ratio = measure.bias_ratio(np.array([LEVEL, LEVEL - 0.4]), LEVEL, SWEEP, iv)
+    assert ratio == pytest.approx(0.9 * 0.4 / 0.18, rel=1e-3)
+    assert ratio > 1.0
+
+
+def test_bias_ratio_refuses_bad_iv():
+    iv = linear_iv()
+    with pytest.raises(measure.MeasureError):
+        measure.bias_ratio(np.array([LEVEL]), LEVEL, SWEEP, iv[::-1])
+    with pytest.raises(measure.MeasureError):
+        measure.bias_ratio(np.array([LEVEL]), LEVEL, SWEEP, np.full_like(SWEEP, BIAS))
+    with pytest.raises(measure.MeasureError):
+        measure.bias_ratio(np.array([LEVEL]), 1.5, SWEEP, iv)
+    with pytest.raises(measure.MeasureError):
+        measure.bias_ratio(np.array([]), LEVEL, SWEEP, iv)
+
+
+def test_state_units():
+    # 45 pF moved by 0.12 V holds 5.4 pC, which is 5.5 periods of Iref / 2.
+    assert measure.state_units(0.12, 45e-12, 1e-6, PERIOD) == pytest.approx(5.53, rel=1e-2)
+
+
+# INTEGRATOR GAIN
+
+def test_gain_and_leak_known_answer():
+    from cobcurrentsigma.bench_integrators import gain_and_leak
+    gain, leak = gain_and_leak(200.0, 1.0)
+    assert gain == pytest.approx(46.02, abs=0.01)
+    assert leak == pytest.approx(0.5)
+    gain, leak = gain_and_leak(100.0, 0.0)
+    assert gain == pytest.approx(40.0)
+    assert leak == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("real, imag", [(-200.0, 1.0), (0.0, 0.0), (200.0, 100.0)])
+def test_gain_and_leak_refuses(real, imag):
+    from cobcurrentsigma.bench_integrators import gain_and_leak
+    with pytest.raises(measure.MeasureError):
+        gain_and_leak(real, imag)
+
+
+def test_integrators_figures_from_file(tmp_path):
+    from cobcurrentsigma.bench_integrators import figures
+    (tmp_path / "int_ac.txt").write_text(" 0.1 150 0.1 2 0.1 300 0.1 -1\n")
+    values = figures(tmp_path)
+    assert values["int1_gain_db"] == pytest.approx(43.52, abs=0.01)
+    assert values["int2_leak_pct"] == pytest.approx(1 / 3)
+    (tmp_path / "int_ac.txt").write_text(" 0.1 -150 0.1 2 0.1 300 0.1 -1\n")
+    values = figures(tmp_path)
+    assert "int1_gain_db" not in values
+    assert "int2_gain_db" in values
+
+
+# FULL-SCALE GAIN
+
+def test_gain_error_known_answers():
+    from cobcurrentsigma.bench_gain import gain_error_pct
+    assert gain_error_pct(0.1e-6, 0.9e-6, 1e-6) == pytest.approx(0.0, abs=1e-9)
+    # A mirror 1 % high, with an offset that the slope leaves out.
+    assert gain_error_pct(0.101e-6 + 5e-9, 0.909e-6 + 5e-9, 1e-6) == pytest.approx(1.0)
+    # A DAC 2 % high reads as a gain 2 % low, not high.
+    assert gain_error_pct(0.1e-6, 0.9e-6, 1.02e-6) == pytest.approx(-1.96, abs=0.01)
+    # A mirror at half gain reads -50 %, so a factor of 2 cannot pass.
+    assert gain_error_pct(0.05e-6, 0.45e-6, 1e-6) == pytest.approx(-50.0)
+    with pytest.raises(measure.MeasureError):
+        gain_error_pct(0.1e-6, 0.9e-6, 0.0)
+
+
+def test_gain_figures_need_every_case(tmp_path):
+    from cobcurrentsigma.bench_gain import figures
+    values = {"lo_mid": (1e-7, 1e-6), "hi_mid": (9e-7, 1e-6), "lo_up": (1e-7, 1.001e-6),
+              "hi_up": (9.01e-7, 1e-6), "lo_down": (1e-7, 0.999e-6), "hi_down": (8.99e-7, 1e-6)}
+    for case, (mirror, dac) in values.items():
+        (tmp_path / f"gain_{case}.txt").write_text(f"mirror = {mirror}\ndac = {dac}\nlevel = 0.55\n")
+    result = figures(tmp_path)
+    assert result["gain_error_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert result["mirror_swing_pct"] == pytest.approx(100 * 0.02 / 9, rel=1e-6)
+    assert result["dac_swing_pct"] == pytest.approx(0.2, rel=1e-6)
+    (tmp_path / "gain_hi_down.txt").unlink()
+    with pytest.raises(OSError):
+        figures(tmp_path)
