@@ -13,20 +13,26 @@ xni2 ib_int2 nline VSS VSS sg13_lv_nmos w=1.2u l=16u    $ 0.3 uA
 
 * INPUT PATH
 * The dark bias and its cancellation come from these two, so they sit side by side.
-xpst ib_stage pref VDD VDD sg13_lv_pmos w=0.4u l=16u    $ 0.1 uA into the dark-bias diodes
-xpmi ib_mirror pref VDD VDD sg13_lv_pmos w=0.4u l=16u   $ 0.1 uA into the cancel diodes
+xpst ib_stage pref VDD VDD sg13_lv_pmos w=0.4u l=22u    $ 0.1 uA into the dark-bias diodes, narrow PMOS runs 35 % rich
+xpmi ib_mirror pref VDD VDD sg13_lv_pmos w=0.4u l=22u   $ 0.1 uA into the cancel diodes
 
 * DAC
-xpda ib_dac pref VDD VDD sg13_lv_pmos w=2u l=16u        $ 0.5 uA into the DAC's switch level
+xpda ib_dac pref VDD VDD sg13_lv_pmos w=2u l=18u        $ 0.5 uA into the DAC's switch level
 
 * SECOND SUMMING NODE
-* Sources IB1 for integrator1's output and ID2/2 for the one-bit DAC's offset. The ID2/2 half
-* goes to VSS during reset, so that the state clamp of integrator2 carries no DAC current.
+* Sources IB1 for integrator1's output and ID2/2 for the one-bit DAC's offset. Each error
+* here moves the first state's mean by one unit per 34 nA, so IB1 is made exactly as
+* integrator1 makes its own branch bias. The ID2/2 half goes to VSS during reset, so that
+* the state clamp of integrator2 carries no DAC current.
 xncp vcpb nline VSS VSS sg13_lv_nmos w=1.2u l=16u       $ 0.3 uA into the cascode diode
 xpcd vcpb vcpb VDD VDD sg13_lv_pmos w=2u l=40u          $ Vsg 0.72 V, leaves 0.38 V on the sources
-xps1 s1 pref VDD VDD sg13_lv_pmos w=1.2u l=16u          $ IB1 = 0.3 uA
+xnq pq nline VSS VSS sg13_lv_nmos w=1.2u l=16u          $ as xni1
+xpq pq pq VDD VDD sg13_lv_pmos w=4u l=16u               $ as integrator1's branch diode
+xps1 s1 pq VDD VDD sg13_lv_pmos w=4u l=16u              $ IB1, as integrator1's replica source
 xps1c sum2 vcpb s1 VDD sg13_lv_pmos w=20u l=5u          $ cascode, its gds would load the state node
-xps2 s2 pref VDD VDD sg13_lv_pmos w=0.5u l=16u          $ ID2/2 = 0.125 uA
+xnh ph nline VSS VSS sg13_lv_nmos w=1.2u l=44.5u        $ ID2/2 = 0.125 uA, set by length: a narrow device drifts over corners
+xph ph ph VDD VDD sg13_lv_pmos w=4u l=16u
+xps2 s2 ph VDD VDD sg13_lv_pmos w=4u l=16u
 xps2c sum2 gsum s2 VDD sg13_lv_pmos w=20u l=5u          $ steering cascode, on while RST is low
 xps2d VSS gdump s2 VDD sg13_lv_pmos w=20u l=5u          $ dump side, on while RST is high
 

@@ -24,6 +24,12 @@ def figures(folder):
     for case in ("lo_mid", "hi_mid", "lo_up", "hi_up", "lo_down", "hi_down"):
         read[case] = measure.read_values(os.path.join(folder, f"gain_{case}.txt"),
                                          ["mirror", "dac", "level"])
+    for case, (mirror_current, dac_current, level) in read.items():
+        # A failed operating point falls back to a transient one with everything near zero.
+        if not 0.2 < level < 0.9:
+            raise measure.MeasureError(f"{case}: summing-node level {level:.3f} V, no operating point")
+        if not 0.5 * IREF < dac_current < 1.5 * IREF:
+            raise measure.MeasureError(f"{case}: DAC current {dac_current:.3g} A, no operating point")
     mirror = {case: values[0] for case, values in read.items()}
     dac = {case: values[1] for case, values in read.items()}
     slope = (mirror["hi_mid"] - mirror["lo_mid"]) / (HIGH - LOW)

@@ -22,6 +22,17 @@ def gain_and_leak(real, imag):
     return 20 * math.log10(magnitude), 100.0 / real
 
 
+def excess_lag(real, imag, frequency):
+    """Delay of an output behind an ideal integrator (phase -90 degrees) at `frequency`."""
+    if math.hypot(real, imag) == 0:
+        raise measure.MeasureError("no output current")
+    phase = math.atan2(imag, real)
+    excess = -(phase + math.pi / 2)
+    if not -math.pi / 2 < excess < math.pi / 2:
+        raise measure.MeasureError(f"phase {math.degrees(phase):.1f} degrees is not an integrator's")
+    return excess / (2 * math.pi * frequency)
+
+
 def figures(folder):
     _, columns = measure.read_columns(os.path.join(folder, "int_ac.txt"), 4, min_rows=1)
     real1, imag1, real2, imag2 = (float(column[0]) for column in columns)
@@ -34,6 +45,10 @@ def figures(folder):
             continue
         result[f"{label}_gain_db"] = gain
         result[f"{label}_leak_pct"] = leak
+    frequency, columns = measure.read_columns(os.path.join(folder, "int_lag.txt"), 4, min_rows=1)
+    real1, imag1, real2, imag2 = (float(column[0]) for column in columns)
+    result["int1_lag_ns"] = 1e9 * excess_lag(real1, imag1, float(frequency[0]))
+    result["int2_lag_ns"] = 1e9 * excess_lag(real2, imag2, float(frequency[0]))
     return result
 
 
@@ -47,7 +62,7 @@ def main():
         sys.exit(f"bench_integrators: {error}")
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
-    if len(values) < 4:
+    if len(values) < 6:
         sys.exit("bench_integrators: a gain could not be measured")
 
 

@@ -1,7 +1,7 @@
 gain: full-scale gain between the input mirror and the DAC
 * The mirror output and the DAC's first output are held at integrator1's replica level, the
 * summing node's mean, and then 0.12 V either side of it.
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 itl1=1000 itl6=200
 .include $ROOT/cells/cobcurrentsigma.spice
 vdd vdd 0 {vdd}
 vref vref 0 {vdd}
@@ -27,36 +27,58 @@ xmirror vdd 0 cg m 0 rst0 ib_mirror input_mirror
 vm m level 0
 
 .control
-foreach case lo_mid hi_mid lo_up hi_up lo_down hi_down
-  if $case eq lo_mid
-    alter ipd dc = 0.1u
-    alter vm dc = 0
-    alter vd1 dc = 0
-  end
-  if $case eq hi_mid
-    alter ipd dc = 0.9u
-  end
-  if $case eq lo_up
-    alter ipd dc = 0.1u
-    alter vm dc = 0.12
-    alter vd1 dc = 0.12
-  end
-  if $case eq hi_up
-    alter ipd dc = 0.9u
-  end
-  if $case eq lo_down
-    alter ipd dc = 0.1u
-    alter vm dc = -0.12
-    alter vd1 dc = -0.12
-  end
-  if $case eq hi_down
-    alter ipd dc = 0.9u
-  end
-  op
-  let mirror = i(vm)
-  let dac = i(vd1)
-  let level = v(level)
-  print mirror dac level > gain_$case.txt
-end
+alter ipd dc = 0.1u
+alter vm dc = 0
+alter vd1 dc = 0
+op
+let mirror = i(vm)
+let dac = -i(vd1)
+let level = v(level)
+print mirror dac level > gain_lo_mid.txt
+
+alter ipd dc = 0.9u
+alter vm dc = 0
+alter vd1 dc = 0
+op
+let mirror = i(vm)
+let dac = -i(vd1)
+let level = v(level)
+print mirror dac level > gain_hi_mid.txt
+
+alter ipd dc = 0.1u
+alter vm dc = 0.12
+alter vd1 dc = 0.12
+op
+let mirror = i(vm)
+let dac = -i(vd1)
+let level = v(level)
+print mirror dac level > gain_lo_up.txt
+
+alter ipd dc = 0.9u
+alter vm dc = 0.12
+alter vd1 dc = 0.12
+op
+let mirror = i(vm)
+let dac = -i(vd1)
+let level = v(level)
+print mirror dac level > gain_hi_up.txt
+
+alter ipd dc = 0.1u
+alter vm dc = -0.12
+alter vd1 dc = -0.12
+op
+let mirror = i(vm)
+let dac = -i(vd1)
+let level = v(level)
+print mirror dac level > gain_lo_down.txt
+
+alter ipd dc = 0.9u
+alter vm dc = -0.12
+alter vd1 dc = -0.12
+op
+let mirror = i(vm)
+let dac = -i(vd1)
+let level = v(level)
+print mirror dac level > gain_hi_down.txt
 .endc
 .end

@@ -100,68 +100,22 @@ iprobe_i9 0 boost_i9 dc 0 ac 1
 
 * COMMON-GATE HEADROOM
 op
-let headroom_min = 1e3
 foreach k 0 1 5 9
   let headroom = 1e3*(@n.xstage_v{$k}.xcommon.nsg13_lv_nmos[vds] - @n.xstage_v{$k}.xcommon.nsg13_lv_nmos[vdss])
   let iin_v = v(iin_v{$k})
   echo "cg_headroom_iin{$k}_mv = $&headroom"
   echo "iin_voltage_iin{$k}_v = $&iin_v"
-  if headroom < headroom_min
-    let headroom_min = headroom
-  end
+  echo "headroom_iin{$k} = $&headroom" >> loop_headroom.txt
 end
-echo "cg_headroom_mv = $&headroom_min"
 
 * LOOP GAIN
-* A crossing counts only where the loop gain starts near 0 degrees, so a
-* positive-feedback loop gives no margin instead of a wrong one.
+* Tian's two injections give the loop gain T; its crossing is found in the post.
 ac dec 40 1 1g
-let freq = real(frequency)
-let points = length(freq)
-let pm_min = 1e3
-let crossings = 0
 foreach k 0 1 5 9
   let tv = -v(boost_v{$k})/v(gate_v{$k})
   let ti = -(1 + i(vprobe_i{$k}))/i(vprobe_i{$k})
   let loop = (tv*ti - 1)/(tv + ti + 2)
-  let loopdb = db(loop)
-  let loopph = 180/pi*cph(loop)
-  let dcgain = loopdb[0]
-  let dcphase = loopph[0]
-  echo "loop_dc_gain_iin{$k}_db = $&dcgain"
-  let found = 0
-  let index = 1
-  while index < points
-    if found = 0
-      let above = loopdb[index-1]
-      let below = loopdb[index]
-      if above >= 0
-        if below < 0
-          let share = above/(above - below)
-          let ugf = freq[index-1]*(freq[index]/freq[index-1])^share
-          let phase = loopph[index-1] + share*(loopph[index] - loopph[index-1])
-          let found = 1
-        end
-      end
-    end
-    let index = index + 1
-  end
-  if abs(dcphase) > 45
-    let found = 0
-  end
-  if found = 1
-    let pm = 180 + phase
-    let ugf_khz = ugf/1e3
-    echo "phase_margin_iin{$k}_deg = $&pm"
-    echo "unity_gain_iin{$k}_khz = $&ugf_khz"
-    let crossings = crossings + 1
-    if pm < pm_min
-      let pm_min = pm
-    end
-  end
-end
-if crossings = 4
-  echo "phase_margin_deg = $&pm_min"
+  wrdata loop_iin{$k}.txt real(loop) imag(loop)
 end
 .endc
 

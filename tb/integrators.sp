@@ -1,7 +1,9 @@
 integrators: DC current gain of each integrator around its operating point
-* Each state node is held at its replica level by a servo filtered at 1e9 s, so a 0.1 Hz
-* ac run sees the open integrator. Chain a drives integrator1, chain b integrator2. Each
-* integrator drives its real next stage, and an ammeter reads the output current.
+* The measured state node is held at its replica level by a servo filtered at 1e9 s, so a
+* 0.1 Hz ac run sees the open integrator. Chain a drives integrator1, chain b integrator2.
+* Each output goes into its real next stage at its operating point through an ammeter. The
+* second state of chain a is held at its replica level: left free, its own tiny conductance
+* would turn integrator1's output current into a huge swing on that node.
 .option method=gear reltol=1e-4
 .include $ROOT/cells/cobcurrentsigma.spice
 vdd vdd 0 {vdd}
@@ -24,10 +26,7 @@ gea 0 fa1 xi1_a.rep sa1 1
 rfa1 fa1 0 1
 cfa1 fa1 0 1e9
 gsa1 0 sa1 fa1 0 1m
-geb 0 fa2 xi2_a.rep sa2 1
-rfa2 fa2 0 1
-cfa2 fa2 0 1e9
-gsa2 0 sa2 fa2 0 1m
+eha2 sa2 0 xi2_a.rep 0 1
 iaca 0 sa1 dc 0 ac 1
 
 * CHAIN B
@@ -54,8 +53,10 @@ iacb 0 sb2 dc 0 ac 1
 
 .control
 op
-print v(sa1) v(xi1_a.rep) v(sb2) v(xi2_b.rep)
+print v(sa1) v(xi1_a.rep) v(sb2) v(xi2_b.rep) v(sa2)
 ac lin 1 0.1 0.1
 wrdata int_ac.txt real(i(vam_a)) imag(i(vam_a)) real(i(vam_b)) imag(i(vam_b))
+ac lin 1 100k 100k
+wrdata int_lag.txt real(i(vam_a)) imag(i(vam_a)) real(i(vam_b)) imag(i(vam_b))
 .endc
 .end

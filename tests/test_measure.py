@@ -195,6 +195,7 @@ def test_gain_and_leak_refuses(real, imag):
 
 def test_integrators_figures_from_file(tmp_path):
     from cobcurrentsigma.bench_integrators import figures
+    (tmp_path / "int_lag.txt").write_text(" 1e5 0.1 1e5 -50 1e5 0.1 1e5 -30\n")
     (tmp_path / "int_ac.txt").write_text(" 0.1 150 0.1 2 0.1 300 0.1 -1\n")
     values = figures(tmp_path)
     assert values["int1_gain_db"] == pytest.approx(43.52, abs=0.01)
@@ -232,4 +233,35 @@ def test_gain_figures_need_every_case(tmp_path):
     assert result["dac_swing_pct"] == pytest.approx(0.2, rel=1e-6)
     (tmp_path / "gain_hi_down.txt").unlink()
     with pytest.raises(OSError):
+        figures(tmp_path)
+
+
+def test_excess_lag_known_answer():
+    import math
+    from cobcurrentsigma.bench_integrators import excess_lag
+    # An ideal integrator at 100 kHz is at -90 degrees: no lag.
+    assert excess_lag(0.0, -1.0, 1e5) == pytest.approx(0.0, abs=1e-15)
+    # 1 us of delay at 100 kHz adds 36 degrees.
+    phase = -math.pi / 2 - 2 * math.pi * 1e5 * 1e-6
+    assert excess_lag(math.cos(phase), math.sin(phase), 1e5) == pytest.approx(1e-6)
+    # A lead reads negative, not as a lag.
+    phase = -math.pi / 2 + 0.1
+    assert excess_lag(math.cos(phase), math.sin(phase), 1e5) < 0
+    with pytest.raises(measure.MeasureError):
+        excess_lag(0.0, 1.0, 1e5)
+
+
+def test_integrators_figures_need_lag_file(tmp_path):
+    from cobcurrentsigma.bench_integrators import figures
+    (tmp_path / "int_ac.txt").write_text(" 0.1 150 0.1 2 0.1 300 0.1 -1\n")
+    with pytest.raises(OSError):
+        figures(tmp_path)
+
+
+def test_gain_figures_refuse_failed_operating_point(tmp_path):
+    from cobcurrentsigma.bench_gain import figures
+    for case in ("lo_mid", "hi_mid", "lo_up", "hi_up", "lo_down", "hi_down"):
+        (tmp_path / f"gain_{case}.txt").write_text("mirror = 1e-7\ndac = 1e-6\nlevel = 0.55\n")
+    (tmp_path / "gain_lo_mid.txt").write_text("mirror = -5e-12\ndac = 2e-12\nlevel = 0.035\n")
+    with pytest.raises(measure.MeasureError):
         figures(tmp_path)

@@ -98,7 +98,7 @@ xdriver_b_n driver_b b 0 0 sg13_lv_nmos w=1u l=0.13u
 xdriver_bb_p driver_bb bb vdd_load vdd_load sg13_lv_pmos w=1u l=0.13u
 xdriver_bb_n driver_bb bb 0 0 sg13_lv_nmos w=1u l=0.13u
 cdout dout 0 20f
-cpin dout 0 1p
+cpin dout 0 1p    ; DOUT pad stand-in
 
 .control
 set noaskquit
@@ -116,12 +116,13 @@ let swing_max = 0
 let delay_b_max = 0
 let delay_b_min = 1
 let delay_q_max = 0
+let delay_q_min = 1
 let delay_dout_max = 0
 let finest = 1e3
 let q_last = 0
 let b_last = 0
 let k = 1
-while k <= cycles
+while k le cycles
   let t_rise = first + k*period
   let t_probe = t_rise - 10n
   meas tran sink_p find v(seq_p) at=$&t_probe
@@ -157,6 +158,7 @@ while k <= cycles
   if (q_late gt half) ne q_last
     meas tran q_edge when v(q)=$&half td=$&clk_up cross=1
     let delay_q_max = max(delay_q_max, q_edge - clk_up)
+    let delay_q_min = min(delay_q_min, q_edge - clk_up)
   end
   if (b_next gt half) ne b_last
     meas tran b_edge when v(b)=$&half td=$&clk_down cross=1
@@ -176,6 +178,8 @@ let delay_q_ns = delay_q_max/1n
 let delay_b_max_ns = delay_b_max/1n
 let delay_b_min_ns = delay_b_min/1n
 echo "delay_clk_rise_to_q_max_ns = $&delay_q_ns"
+let delay_q_min_ns = delay_q_min/1n
+echo "delay_clk_rise_to_q_min_ns = $&delay_q_min_ns"
 echo "delay_clk_fall_to_b_max_ns = $&delay_b_max_ns"
 echo "delay_clk_fall_to_b_min_ns = $&delay_b_min_ns"
 let delay_dout_ns = delay_dout_max/1n
@@ -262,7 +266,6 @@ foreach previous 1 -1
   alterparam prev=$previous
   set low = -200
   set high = 200
-  let step = 0
   set step = 0
   while $step lt 16
     let middle = ($low + $high)/2

@@ -1,0 +1,37 @@
+# Design notes
+
+Failures met while building the first cut, each with its cause and the fix that went in. Figures are from schematic runs through `signoff sim` at the corner named.
+
+## Integrators
+
+- **Leak of 2.2 % where 0.5 % was designed (tt).** On this kit's models the output conductance of a long NMOS stays near 1 % of its gm whatever its length (1u/80u and 4u/320u alike). The state diode's own gds adds that straight to the leak, and the feedback copy, whose drain sits on the PMOS diode, adds about 0.5 % more. Fix: the feedback mirror's output device is 1.4 % shorter than its input (15.78 um against 16 um) to cancel the diode's gds, and the copy is cascoded from a level one Vgs above the replica, so its drain follows the diode's Vds where the supply allows.
+- **Cascoded state diode in triode at fast_hot.** A gm/ID near 5 is needed for class A over the 0.12 V swing, which puts the diode's Vdsat at 0.37 V at fast_hot against a Vgs of 0.54 V. No cascode fits under the diode or the 1:1 outputs. Fix: the diode and its outputs are plain, and the gds is cancelled as above.
+- **Leak of 3 to 6 % at fast_hot only.** Gate tunnelling: a 1u/100u thin-oxide NMOS at 0.6 V draws 1 nA at tt and 6.6 nA at ff 85 C, with a slope of 49 nS per 100 um2, against a gm of 1.3 uS. Fix: state devices of 0.5u/40u (20 um2, 77 pA at tt), and feedback PMOS of 4u/16u in place of 10u/40u, which also kept their gate current out of the feedback.
+- **Feedback mirror cascode in triode at fast_hot.** With 10u/10u cascodes the input cascode had 0.14 V against a Vdsat of 0.16 V, so the mirror ratio moved with current. Fix: 20u/5u cascodes in weak inversion and a 2u/20u cascode diode.
+- **DC imbalance of 4 nA at the operating point.** The shortened mirror output that cancels the gds in small signal also returns 1.4 % too much current. A first fix, an NMOS stack on the replica line sinking from the state node, put 650 um2 of gate on the replica and pulled it 12 mV low at fast_hot. Fix: two 0.5u/100u PMOS from the branch-bias line feed the 4 nA into the mirror's input diode, a low-impedance node where gate current does no harm. The imbalance is now -0.1, +0.8 and +0.9 nA at the three corners.
+- **States 0.45 V short of their level at RST release.** The replica branch (0.3 uA) had to charge 45 pF through the clamp, about 7 mV/us. Fix: during RST the replica runs at eight times the branch current at the same current density. One 28u device gave 5.6 times a 4u device, not 7, and left the reset level 28 mV low, so the extra source is seven 4u/16u copies. An NMOS switch in series with the extra diodes leaked 16 nA at fast_hot with its source at 0 V, so only the extra diodes' gates are switched now. Reset and running levels agree within 1 to 5 mV.
+- **DC gain bench read -2159 for integrator1.** Its output went into the second state node, whose conductance at 0.1 Hz is a few nS, so that node swung by 1e11 V in the ac solution and the output device's gds dominated the ammeter. Fix: the next stage's state is held at its replica level while the output current is read.
+- **Gain read in +-20 pA DC steps was noise.** The step sat below reltol times the branch current. Fix: a 0.1 Hz ac run with the state held at its replica level by a servo filtered at 1e9 s.
+
+## Input path, DAC and decision
+
+- **Mirror gain 2.5 % low at 1 uA with a plain diode input.** The output device had 0.17 V across it against the diode's 0.52 V. Fix: both sides of the 40u/40u pair are cascoded from one gate line. At slow_cold with the output at 0.73 V the NMOS-only pass switch ran out of gate drive, so the output passes a transmission gate.
+- **Dark-bias cancellation moved 8 nA over the summing-node swing.** The long NMOS sink has an Early voltage near 5 V. Fix: the sink hangs below the output cascode, with its own cascode copying the diode's drain voltage.
+- **Mirror pair gate current.** The 40u/40u pair draws 3.4 nA at tt and 8 nA at fast_hot at 0.9 uA, which shows as -0.66 % of full-scale gain at fast_hot. A 10u/10u pair would cut it but about quadruple the flicker noise. It stays open for the corner work.
+- **A diode-connected DAC reference could not match the cells to 0.1 %.** On this kit's models the 40u/40u unit gains 3.7 % of current between Vds = 0.17 and 0.3 V. Fix: the reference's drain is servoed to the out1 cell's drain by a small PMOS-input amplifier that drives the reference line.
+- **DAC switching charge of 1 to 4 fC per transition** against 1 fC planned, mostly a slow recovery of the switch level after the drivers switch. Open; the density at tt stays inside its row.
+- **First StrongARM always decided q = 0.** About 0.26 V of common-mode and 16 mV of differential kickback hit the high-impedance diode loads, and the SR latch loaded the two outputs unequally. Fix: 150 fF of MIM on each input, identical output gates, and a PMOS integrating pre-stage mirrored from the loads ahead of the NMOS StrongARM latch, which also cut the offset sigma from about 30 nA to 8 nA.
+
+## Bias tree
+
+- **IB1 and ID2/2 into the second summing node 19 % and 30 % high.** Narrow PMOS (1.2u and 0.5u at L = 16 um) run rich against the 4u diode. Each 34 nA there moves the first state's mean by one unit. Fix: IB1 is made exactly as integrator1 makes its branch bias (NMOS sink into a 4u/16u PMOS diode and a 4u/16u copy), and ID2/2 uses a 1.2u-wide NMOS with the ratio set by length. A 0.5u NMOS drifted by 28 nA over corners.
+- **Copies at L = 10 um off the L = 40 um reference by a factor of 4.** In weak inversion the threshold difference between the lengths is 50 mV. Fix: one 40u/40u copy of the reference is the only gate on the reference line, and the tree works from its PMOS line.
+
+## Benches and tools
+
+- **Leaf cells missing from a deck that uses only the top cell.** signoff includes the listed cells that a deck names. Fix: decks `.include $ROOT/cells/cobcurrentsigma.spice`, which signoff follows.
+- **`{vdd}` and `iin` inside `.control`.** Braces are not expanded there, and `iin` resolved to the node v(iin). Fix: `.csparam` vectors with names of their own.
+- **`-i(vdd)` after another vector in `wrdata`.** It was read as a subtraction and silently merged two columns. The post's field count caught it. Fix: the current is a named vector first.
+- **Modulator run of 5 min 42 s.** `tran 5n` also capped the step at 5 ns, and gear at reltol 1e-4 is slower than needed for a one-bit count. Fix: `tran 50n` with a 200 ns cap and the default integration, 1 min 48 s at tt.
+- **Modulator runs stopped with 'timestep too small' 30 to 40 ns after a rising clock edge**, at 0.1 to 0.9 uA and at random cycles, naming iin or iref. The solver had grown its step to 2.6 ns while the comparator's ramps rose and then failed as the latch regenerated. Trapezoidal integration, rshunt and itl4 = 100 did not help, and looser error control (trtol 7) also gave 24 uW against 12 uW and a second-integrator bias use of 0.89 against 0.24. Fix: gear at reltol 5e-4 and trtol 3, which reproduce the reltol 1e-4 figures, and two bench sources whose edges are breakpoints through the regeneration window.
+- **Two of 40 mismatch samples of the gain bench at +-50 to 112 %.** Their first operating point failed, and ngspice fell back to a transient solution with every current near zero. Fix: more operating-point iterations, and the post refuses a summing-node level or DAC current that is not physical.
