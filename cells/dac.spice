@@ -17,6 +17,12 @@ xmpd pbias pbias VDD VDD sg13_lv_pmos w=2u l=8u $ tail mirror diode
 xmnc pbias nref VSS VSS sg13_lv_nmos w=4u l=40u $ main bias, a 0.1 copy of iref that tracks the loads
 xmnt pbias ibias level VSS sg13_lv_nmos w=1u l=160u $ small start-up share from ibias
 
+* START-UP
+* With nref low the servo, its tail and the bias tree all stay off, and the reference
+* current has no path, so iref rises. This device then lifts nref. In operation its Vgs is
+* -0.05 V at tt and -0.14 V at slow_cold, and what it leaks at fast_hot the servo absorbs.
+xmsu VDD iref nref VSS sg13_lv_nmos w=0.3u l=20u $ narrow and long, off in operation
+
 * CASCODE LEVEL
 * The bottom device works at the edge of saturation, so the level node sits a few
 * thermal voltages above VSS and the cell x nodes follow it at every corner.

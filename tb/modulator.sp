@@ -12,10 +12,12 @@ modulator: whole IP from a supply ramp, 32 settling and 128 counted cycles
 
 * SUPPLY AND INPUTS
 vdd vdd 0 pwl(0 0 5u {vdd})
-ipd iin 0 {iin}
+* The photodiode and reference currents ramp with the supply, so that the chip starts from
+* rest rather than from currents forced into it unpowered.
+ipd iin 0 pwl(0 0 5u {iin})
 cpd iin 0 2p
 vref vref 0 {vdd}
-iref vref iref 1u
+iref vref iref pwl(0 0 5u 1u)
 vclk clks 0 pulse(0 {vdd} {period/2} 2n 2n {period/2-2n} {period})
 rclk clks clk 500
 vrst rsts 0 pwl(0 0 5u {vdd} {trel} {vdd} {trel+2n} 0)
@@ -23,14 +25,12 @@ rrst rsts rst 500
 cdout dout 0 20f
 
 * STEP CONTROL
-* The comparator regenerates 10 to 40 ns after each rising edge. Left to itself the solver
+* The comparator regenerates 10 to 50 ns after each rising edge. Left to itself the solver
 * grows its step to a few ns while the ramps rise and then stops with 'timestep too small'.
-* These sources reach nothing in the IP. Their edges are breakpoints that keep the step short
-* through that window.
-vstep1 step1 0 pulse(0 1 {period/2+8n} 1n 1n 9n {period})
-rstep1 step1 0 1meg
-vstep2 step2 0 pulse(0 1 {period/2+24n} 1n 1n 9n {period})
-rstep2 step2 0 1meg
+* This source reaches nothing in the IP. Its corners, every 4 ns through that window, are
+* breakpoints that keep the step short there.
+vstep step 0 pwl(0 0 {period/2+4n} 1 {period/2+8n} 0 {period/2+12n} 1 {period/2+16n} 0 {period/2+20n} 1 {period/2+24n} 0 {period/2+28n} 1 {period/2+32n} 0 {period/2+36n} 1 {period/2+40n} 0 {period/2+44n} 1 {period/2+48n} 0 {period/2+52n} 1 {period/2+56n} 0 {period/2+60n} 1 {period} 0) r=0
+rstep step 0 1meg
 
 .include $ROOT/cells/cobcurrentsigma.spice
 xdut vdd 0 iin iref clk rst dout cobcurrentsigma

@@ -6,7 +6,7 @@ cobcurrentsigma is a second-order continuous-time current-mode delta-sigma modul
  IIN ─► input_stage ─► input_mirror ─►(s1)─► integrator1 ─1:1─►(s2)─► integrator2 ─1:1─► comparator ─► retiming_latch ─► DOUT
  (PD)   regulated       PMOS 1:1        ▲      45 pF              ▲      15 pF     + replica  diode loads,    open while
         cascode         dump in RST     │                         │                           StrongARM       CLK is low
-                                   −b·Iref                 +(1−b)·ID2 − IB1 − ID2/2                                  │ b
+                                   −b·Iref                 −(1−b)·ID2 + IB1 + ID2/2                                  │ b
  IREF ─► dac (servoed reference, out1 = Iref, out2 = ID2 = Iref/4) ◄──────────────────────────────────────────────────┘
           └─► bias (mirror tree: branch bias, IB1 + ID2/2 into s2, input-path and DAC bias)
 ```
