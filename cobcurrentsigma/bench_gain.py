@@ -1,7 +1,6 @@
 """Post-processing of tb/gain.sp: full-scale gain error between the input mirror and the DAC."""
 
 import os
-import sys
 
 from cobcurrentsigma import measure
 
@@ -43,15 +42,7 @@ def figures(folder):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else None)
-    if not folder:
-        sys.exit("bench_gain: no SIGNOFF_DIR and no folder given")
-    try:
-        values = figures(folder)
-    except (OSError, measure.MeasureError) as error:
-        sys.exit(f"bench_gain: {error}")
-    for name, value in values.items():
-        print(f"{name} = {measure.finite(value, name):.6g}")
+    measure.post_main("bench_gain", figures)
 
 
 if __name__ == "__main__":

@@ -1,8 +1,6 @@
 """Post-processing of tb/input_loop.sp: phase margin and headroom of the input stage's loop."""
 
-import math
 import os
-import sys
 
 import numpy as np
 
@@ -49,15 +47,7 @@ def figures(folder):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else None)
-    if not folder:
-        sys.exit("bench_input_loop: no SIGNOFF_DIR and no folder given")
-    try:
-        values = figures(folder)
-    except (OSError, measure.MeasureError) as error:
-        sys.exit(f"bench_input_loop: {error}")
-    for name, value in values.items():
-        print(f"{name} = {measure.finite(value, name):.6g}")
+    measure.post_main("bench_input_loop", figures)
 
 
 if __name__ == "__main__":

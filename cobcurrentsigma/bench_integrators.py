@@ -53,17 +53,7 @@ def figures(folder):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else None)
-    if not folder:
-        sys.exit("bench_integrators: no SIGNOFF_DIR and no folder given")
-    try:
-        values = figures(folder)
-    except (OSError, measure.MeasureError) as error:
-        sys.exit(f"bench_integrators: {error}")
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    if len(values) < 6:
-        sys.exit("bench_integrators: a gain could not be measured")
+    measure.post_main("bench_integrators", figures, ("int1_gain_db", "int2_gain_db", "int1_lag_ns", "int2_lag_ns"))
 
 
 if __name__ == "__main__":

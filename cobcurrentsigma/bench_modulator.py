@@ -1,7 +1,6 @@
 """Post-processing of tb/modulator.sp: prints the modulator's figures."""
 
 import os
-import sys
 
 import numpy as np
 
@@ -46,15 +45,7 @@ def figures(folder):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else None)
-    if not folder:
-        sys.exit("bench_modulator: no SIGNOFF_DIR and no folder given")
-    try:
-        values = figures(folder)
-    except (OSError, measure.MeasureError) as error:
-        sys.exit(f"bench_modulator: {error}")
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
+    measure.post_main("bench_modulator", figures)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,9 @@
 """Figures of the modulator bench, computed from the waveforms that the decks write."""
 
 import math
+import os
 import re
+import sys
 
 import numpy as np
 
@@ -148,3 +150,22 @@ def finite(value, name):
     if not math.isfinite(value):
         raise MeasureError(f"{name} is not finite")
     return value
+
+
+def post_main(label, figures, required=()):
+    """Run a bench's post: figures from $SIGNOFF_DIR (or a folder argument), printed as name = value.
+
+    Exits non-zero when the data cannot be read, a figure is not finite, or a required one is
+    missing, so that signoff counts the run as failed."""
+    folder = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else None)
+    if not folder:
+        sys.exit(f"{label}: no SIGNOFF_DIR and no folder given")
+    try:
+        values = figures(folder)
+        lines = [f"{name} = {finite(float(value), name):.6g}" for name, value in values.items()]
+    except (OSError, MeasureError) as error:
+        sys.exit(f"{label}: {error}")
+    print("\n".join(lines))
+    missing = [name for name in required if name not in values]
+    if missing:
+        sys.exit(f"{label}: not measured: {', '.join(missing)}")

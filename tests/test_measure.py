@@ -265,3 +265,22 @@ def test_gain_figures_refuse_failed_operating_point(tmp_path):
     (tmp_path / "gain_lo_mid.txt").write_text("mirror = -5e-12\ndac = 2e-12\nlevel = 0.035\n")
     with pytest.raises(measure.MeasureError):
         figures(tmp_path)
+
+
+# POST RUNNER
+
+def test_post_main_prints_and_fails_plainly(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    measure.post_main("t", lambda folder: {"a": 1.5, "b": 2})
+    assert capsys.readouterr().out.split("\n")[:2] == ["a = 1.5", "b = 2"]
+    with pytest.raises(SystemExit) as stop:
+        measure.post_main("t", lambda folder: {"a": 1.0}, required=("b",))
+    assert "b" in str(stop.value.code)
+    with pytest.raises(SystemExit) as stop:
+        measure.post_main("t", lambda folder: {"a": float("nan")})
+    assert stop.value.code
+    def missing(folder):
+        raise OSError("no file")
+    with pytest.raises(SystemExit) as stop:
+        measure.post_main("t", missing)
+    assert "no file" in str(stop.value.code)
