@@ -1,6 +1,6 @@
 modulator: whole IP from a supply ramp, 32 settling and 128 counted cycles
 .param iin=0.3u
-.option method=gear reltol=5e-4 trtol=3
+.option method=gear reltol=5e-4 trtol=3 vntol=1e-5 abstol=1e-11
 .param period=1.953125u
 .param trel={16*period+50n}
 .param tstop={trel+161*period}
@@ -18,6 +18,7 @@ ipd iin 0 pwl(0 0 5u {iin})
 cpd iin 0 2p
 vref vref 0 {vdd}
 iref vref iref pwl(0 0 5u 1u)
+cpin iref 0 1p                $ the reference pin and its source; iref is a high-impedance servo node
 vclk clks 0 pulse(0 {vdd} {period/2} 2n 2n {period/2-2n} {period})
 rclk clks clk 500
 vrst rsts 0 pwl(0 0 5u {vdd} {trel} {vdd} {trel+2n} 0)

@@ -33,5 +33,5 @@ Failures met while building the first cut, each with its cause and the fix that 
 - **`{vdd}` and `iin` inside `.control`.** Braces are not expanded there, and `iin` resolved to the node v(iin). Fix: `.csparam` vectors with names of their own.
 - **`-i(vdd)` after another vector in `wrdata`.** It was read as a subtraction and silently merged two columns. The post's field count caught it. Fix: the current is a named vector first.
 - **Modulator run of 5 min 42 s.** `tran 5n` also capped the step at 5 ns, and gear at reltol 1e-4 is slower than needed for a one-bit count. Fix: `tran 50n` with a 200 ns cap and the default integration, 1 min 48 s at tt.
-- **Modulator runs stopped with 'timestep too small' 30 to 40 ns after a rising clock edge**, at 0.1 to 0.9 uA and at random cycles, naming iin or iref. The solver had grown its step to 2.6 ns while the comparator's ramps rose and then failed as the latch regenerated. Trapezoidal integration, rshunt and itl4 = 100 did not help, and looser error control (trtol 7) also gave 24 uW against 12 uW and a second-integrator bias use of 0.89 against 0.24. Fix: gear at reltol 5e-4 and trtol 3, which reproduce the reltol 1e-4 figures, and two bench sources whose edges are breakpoints through the regeneration window.
+- **Modulator runs stopped with 'timestep too small' 30 to 40 ns after a rising clock edge**, at 0.1 to 0.9 uA and at random cycles, naming iin or iref. The solver had grown its step to 2.6 ns while the comparator's ramps rose and then failed as the latch regenerated. Trapezoidal integration, rshunt and itl4 = 100 did not help, and looser error control (trtol 7) also gave 24 uW against 12 uW and a second-integrator bias use of 0.89 against 0.24. Fix: gear at reltol 5e-4 and trtol 3, which reproduce the reltol 1e-4 figures, and a bench source whose corners are breakpoints every 4 ns through the regeneration window. One run in twelve still stopped, at a point where Newton failed on iin or iref, both high-impedance nodes inside high-gain loops (1 mV on the DAC's reference line moves iref by volts). Fix: vntol 1e-5 and abstol 1e-11, and 1 pF on the IREF pin for the pin and its source.
 - **Two of 40 mismatch samples of the gain bench at +-50 to 112 %.** Their first operating point failed, and ngspice fell back to a transient solution with every current near zero. Fix: more operating-point iterations, and the post refuses a summing-node level or DAC current that is not physical.
