@@ -13,11 +13,27 @@ cobcurrentsigma is a second-order continuous-time current-mode delta-sigma modul
 
 ## Results
 
-Schematic figures from `signoff run signoff/cobcurrentsigma.toml` (table in `build/signoff/cobcurrentsigma/spec/table.md`), on first-cut transistors. Rows that are open stand in `signoff/pending` with their reasons.
+Schematic figures from first-cut transistors, copied from `build/signoff/cobcurrentsigma/spec/table.md` of a whole `signoff run signoff/cobcurrentsigma.toml` run by `.ci/run` on a clean clone (verdict SIGNOFF OPEN). No layout is drawn yet, so no row is on an extracted netlist. Rows that are open stand in `signoff/pending` with their reasons, and the model rows have no bench yet.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Unit | Where | Status |
+|---|---|---|---|---|---|
+| Ones-density error at Iin = 0.3 uA over 128 cycles after 32 settling cycles, typical | at most 0.015 | 0.003125 |  | tt iin=0.3u | met on the schematic |
+| Ones-density error at Iin = 0.3 uA over 128 cycles after 32 settling cycles, every corner, core extracted | at most 0.025 | 0.010937 |  | fast_hot iin=0.3u | met on the schematic |
+| Peak state current of the first integrator over its bias current, transient at 0.1, 0.5 and 0.9 uA | at most 1 | 0.84854 |  | slow_cold iin=0.9u | met on the schematic |
+| Peak state current of the second integrator over its bias current, transient at 0.1, 0.5 and 0.9 uA | at most 1 | 0.6321 |  | slow_cold iin=0.1u | met on the schematic |
+| Phase margin of the regulated-cascode input stage's local loop, with the 2 pF photodiode | at least 45 | 62.264 | deg | fast_hot | met on the schematic |
+| DC current gain of the first integrator | at least 40 | 40.363 | dB | fast_hot | met on the schematic |
+| DC current gain of the second integrator | at least 40 | 38.56 | dB | fast_hot | missed on the schematic |
+| Input-referred noise current, 10 Hz to 1 kHz, input stage, DAC at its mean current and first integrator (.noise estimate) | at most 150 | 68.961 | pA | slow_cold | met on the schematic |
+| Full-scale gain error between input mirror and DAC, mean +/- 3 sigma of 40 mismatch samples | at least -3, at most 3 | 0.96223 | % | slow_cold, 3sigma of 40 samples | met on the schematic |
+| Supply power at Iin = 0.1, 0.5 and 0.9 uA | at most 90 | 13.015 | uW | tt iin=0.9u | met on the schematic |
+| Peak SNDR in a 1 kHz band, behavioural model with this corner's block parameters | at least 56 |  | dB |  | not measured |
+| Ones-density of the model against the transistors at Iin = 0.3 uA, same window | at most 0.015 |  |  |  | not measured |
+| peak_sndr_stretch | at least 62 |  | dB |  | not measured (stretch) |
+| integrator1_dc_gain_stretch | at least 50 | 40.363 | dB | fast_hot | missed on the schematic (stretch) |
+| integrator2_dc_gain_stretch | at least 50 | 38.56 | dB | fast_hot | missed on the schematic (stretch) |
 
-One modulator run (Iin = 0.3 uA, tt, 177 cycles from a supply ramp) takes MODULATOR_CPU of one core.
+One modulator run (177 cycles from a supply ramp, tt) took 245 s of one core at Iin = 0.5 uA with the deck as committed, measured by `/usr/bin/time` around `signoff sim` while two other runs shared the machine. The whole sign-off took 516 s on 8 cores.
 
 ## Sign-off
 
