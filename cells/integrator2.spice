@@ -20,7 +20,7 @@ xm5 a5 fbp VDD VDD sg13_lv_pmos w=4u l=15.6u        $ shorter than integrator1, 
 xm5c in vcp a5 VDD sg13_lv_pmos w=20u l=5u
 
 * xm5 is 2.5 % shorter than xm4 to cancel the gds of the state diode and of integrator1's output,
-* so the feedback would also return about 4 nA too much at the operating point. The stack
+* so the feedback would also return too much current at the operating point. The stack
 * feeds that into the mirror's input instead, from the branch bias line.
 xml1 l1 ibias VDD VDD sg13_lv_pmos w=0.5u l=100u
 xml2 fbp ibias l1 VDD sg13_lv_pmos w=0.5u l=100u
