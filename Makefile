@@ -2,7 +2,7 @@ CONFIG := signoff/cobcurrentsigma.toml
 PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup modulator test signoff benches clean
+.PHONY: setup modulator test signoff benches crossings clean
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
@@ -19,6 +19,10 @@ signoff:
 
 benches:
 	signoff sim $(CONFIG) integrators noise gain input_loop --corner tt
+
+# Block benches at the crossings of the ranges; the table is build/crossings/spec/table.md.
+crossings: setup
+	signoff sim crossings/crossings.toml integrators gain noise input_loop --out build/crossings
 
 clean:
 	rm -rf build

@@ -87,16 +87,16 @@ cwire_p inp 0 5f
 cwire_n inn 0 5f
 
 * DEVICES UNDER TEST
-xcomp vdd_comp 0 inp inn clk rst q qb comparator
-xlatch vdd_latch 0 q qb clk rst b bb dout retiming_latch
+xcomp vdd_comp 0 inp inn clk rst q q_n comparator
+xlatch vdd_latch 0 q q_n clk rst b b_n dout retiming_latch
 
 * LOADS
 cwire_b b 0 10f
-cwire_bb bb 0 10f
+cwire_bb b_n 0 10f
 xdriver_b_p driver_b b vdd_load vdd_load sg13_lv_pmos w=1u l=0.13u
 xdriver_b_n driver_b b 0 0 sg13_lv_nmos w=1u l=0.13u
-xdriver_bb_p driver_bb bb vdd_load vdd_load sg13_lv_pmos w=1u l=0.13u
-xdriver_bb_n driver_bb bb 0 0 sg13_lv_nmos w=1u l=0.13u
+xdriver_bb_p driver_bb b_n vdd_load vdd_load sg13_lv_pmos w=1u l=0.13u
+xdriver_bb_n driver_bb b_n 0 0 sg13_lv_nmos w=1u l=0.13u
 cdout dout 0 20f
 cpin dout 0 1p    ; DOUT pad stand-in
 
@@ -216,9 +216,9 @@ meas tran q_before find v(q) at=58.05u
 meas tran b_before find v(b) at=58.05u
 let rst_misses = rst_misses + (q_before lt half) + (b_before lt half)
 meas tran q_reset find v(q) at=58.2u
-meas tran qb_reset find v(qb) at=58.2u
+meas tran qb_reset find v(q_n) at=58.2u
 meas tran b_reset find v(b) at=58.2u
-meas tran bb_reset find v(bb) at=58.2u
+meas tran bb_reset find v(b_n) at=58.2u
 meas tran dout_reset find v(dout) at=58.2u
 let rst_misses = rst_misses + (q_reset gt half) + (qb_reset lt half) + (b_reset gt half) + (bb_reset lt half) + (dout_reset gt half)
 meas tran q_held find v(q) at=59.69u
