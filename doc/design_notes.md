@@ -35,3 +35,11 @@ Failures met while building the first cut, each with its cause and the fix that 
 - **Modulator run of 5 min 42 s.** `tran 5n` also capped the step at 5 ns, and gear at reltol 1e-4 is slower than needed for a one-bit count. Fix: `tran 50n` with a 200 ns cap and the default integration, 1 min 48 s at tt.
 - **Modulator runs stopped with 'timestep too small' 30 to 40 ns after a rising clock edge**, at 0.1 to 0.9 uA and at random cycles, naming iin or iref. The solver had grown its step to 2.6 ns while the comparator's ramps rose and then failed as the latch regenerated. Trapezoidal integration, rshunt and itl4 = 100 did not help, and looser error control (trtol 7) also gave 24 uW against 12 uW and a second-integrator bias use of 0.89 against 0.24. Fix: gear at reltol 5e-4 and trtol 3, which reproduce the reltol 1e-4 figures, and a bench source whose corners are breakpoints every 4 ns through the regeneration window. One run in twelve still stopped, at a point where Newton failed on iin or iref, both high-impedance nodes inside high-gain loops (1 mV on the DAC's reference line moves iref by volts). Fix: vntol 1e-5 and abstol 1e-11, and 1 pF on the IREF pin for the pin and its source.
 - **Two of 40 mismatch samples of the gain bench at +-50 to 112 %.** Their first operating point failed, and ngspice fell back to a transient solution with every current near zero. Fix: more operating-point iterations, and the post refuses a summing-node level or DAC current that is not physical.
+
+## Figure 5 with the real drivers
+
+The integrators bench now holds each state at the loop's mean for densities of 0.1, 0.5 and 0.9, with the input mirror, the DAC cells and the bias sources on the state nodes. Two cascoded versions of the lossless integrator of Figure 5 of "Electronically tunable MOS-only current-mode high-order band-pass filters" (Section 2.1), with the state diode, its copy and the PMOS mirror that returns the copy's current, were tried on the in-range output stack (three 0.3u/8u in series, cascoded).
+
+- **Cascodes of the diode and the copy on the replica line: 29.6 dB at fast_hot, D = 0.9 (schematic, integrators bench at tt and fast_hot).** At D = 0.9 the first state sits 74 mV below the replica, which leaves the diode's cascode 70 mV of Vds. It drops into triode, its stack's drain moves while the copy's does not, and the copy returns 3.3 % more than the diode sinks. The same cell read 42.8 dB at tt.
+- **Self-cascoded diode and copy (cascode gates on the state node, 2u/1u): 28.8 dB at fast_hot, 40.2 dB at tt.** The two composite devices now see the same gates, but the copy's cascode drain sits on the PMOS mirror's input, 0.4 V from the state node, and the PMOS return carries its own gds. Integrator2 fell to 41.6 dB at fast_hot from the extra gate area.
+- **What we kept.** Both leak terms are cancellations of one current against another, so each moves with the state's offset from its replica. Without the diode and the copy, the state node carries only the MIM array, one output gate and the clamp. Its leak is then the sum of the drivers' and the gate's conductances, positive at every corner. The cell is a grounded-capacitor current integrator of the kind that Figure 5 reduces to once its diode and inverting copy cancel, and the design review table records the change.
