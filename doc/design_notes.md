@@ -40,8 +40,8 @@ Failures met while building the first cut, each with its cause and the fix that 
 
 ## Figure 5 with the real drivers
 
-The integrators bench now holds each state at the loop's mean for densities of 0.1, 0.5 and 0.9, with the input mirror, the DAC cells and the bias sources on the state nodes. Two cascoded versions of the lossless integrator of Figure 5 of "Electronically tunable MOS-only current-mode high-order band-pass filters" (Section 2.1), with the state diode, its copy and the PMOS mirror that returns the copy's current, were tried on the in-range output stack (three 0.3u/8u in series, cascoded).
+A rewrite of the integrators bench was tried that holds each state at the loop's mean for densities of 0.1, 0.5 and 0.9, with the input mirror, the DAC cells and the bias sources on the state nodes. Two cascoded versions of the lossless integrator of Figure 5 of "Electronically tunable MOS-only current-mode high-order band-pass filters" (Section 2.1) were run on it, each with in-range output stacks (three 0.3u/8u in series, cascoded). Neither is in the cells yet, and the committed cells are still the first cut.
 
-- **Cascodes of the diode and the copy on the replica line: 29.6 dB at fast_hot, D = 0.9 (schematic, integrators bench at tt and fast_hot).** At D = 0.9 the first state sits 74 mV below the replica, which leaves the diode's cascode 70 mV of Vds. It drops into triode, its stack's drain moves while the copy's does not, and the copy returns 3.3 % more than the diode sinks. The same cell read 42.8 dB at tt.
-- **Self-cascoded diode and copy (cascode gates on the state node, 2u/1u): 28.8 dB at fast_hot, 40.2 dB at tt.** The two composite devices now see the same gates, but the copy's cascode drain sits on the PMOS mirror's input, 0.4 V from the state node, and the PMOS return carries its own gds. Integrator2 fell to 41.6 dB at fast_hot from the extra gate area.
-- **What we kept.** Both leak terms are cancellations of one current against another, so each moves with the state's offset from its replica. Without the diode and the copy, the state node carries only the MIM array, one output gate and the clamp. Its leak is then the sum of the drivers' and the gate's conductances, positive at every corner. The cell is a grounded-capacitor current integrator of the kind that Figure 5 reduces to once its diode and inverting copy cancel, and the design review table records the change.
+- **Cascodes of the diode and the copy on the replica line: 29.6 dB at fast_hot, D = 0.9 (schematic, tt and fast_hot only).** At D = 0.9 the first state sits 74 mV below the replica, which leaves the diode's cascode 70 mV of Vds. It drops into triode, its stack's drain moves while the copy's does not, and the copy returns 3.3 % more than the diode sinks. The same cell read 42.8 dB at tt.
+- **Self-cascoded diode and copy (cascode gates on the state node, 2u/1u): 28.8 dB at fast_hot, 40.2 dB at tt.** The two composite devices see the same gates, but the copy's cascode drain sits on the PMOS mirror's input, 0.4 V from the state node, and the PMOS return adds its own gds.
+- **Without the diode and the copy** (MIM array, one cascoded output stack and the clamp on the node) the same bench read 58.7 and 57.3 dB at tt and 40.7 and 50.5 dB at fast_hot, but its operating point failed at slow_cold and no modulator run was made. That cell is no longer the lossless integrator of Figure 5, and it needs the architecture review before it can replace the first cut.
