@@ -45,3 +45,10 @@ A rewrite of the integrators bench was tried that holds each state at the loop's
 - **Cascodes of the diode and the copy on the replica line: 29.6 dB at fast_hot, D = 0.9 (schematic, tt and fast_hot only).** At D = 0.9 the first state sits 74 mV below the replica, which leaves the diode's cascode 70 mV of Vds. It drops into triode, its stack's drain moves while the copy's does not, and the copy returns 3.3 % more than the diode sinks. The same cell read 42.8 dB at tt.
 - **Self-cascoded diode and copy (cascode gates on the state node, 2u/1u): 28.8 dB at fast_hot, 40.2 dB at tt.** The two composite devices see the same gates, but the copy's cascode drain sits on the PMOS mirror's input, 0.4 V from the state node, and the PMOS return adds its own gds.
 - **Without the diode and the copy** (MIM array, one cascoded output stack and the clamp on the node) the same bench read 58.7 and 57.3 dB at tt and 40.7 and 50.5 dB at fast_hot, but its operating point failed at slow_cold and no modulator run was made. That cell is no longer the lossless integrator of Figure 5, and it needs the architecture review before it can replace the first cut.
+
+## Second cuts not yet in the cells
+
+Two second cuts were built and run on their own, and neither is in this revision because neither has run in the modulator at every corner.
+
+- **DAC reference with the pin as dominant pole.** An NMOS follower from the IREF pin drives the reference line and supplies its gate current, 12 pF of MIM on the pin makes the pin the dominant pole, and the drain servo drives the reference cascode's gate instead of the line, which then carries about 4,000 um2 of gate against 11,000. A replica cascode under the pin was tried first and dropped, because the units sit 0.12 V from VSS and gain 0.13 % of current per mV of drain there, so a 1u/2u replica's mismatch alone gave about 0.5 % sigma. The loops bench read 53.8 and 54.5 degrees with 1 pF and 65.1 and 66.6 degrees with 10 pF at tt and fast_hot, and the servo loop 64 degrees. At slow_cold the bench's operating point failed every stepping method and its 10 pF copies settled elsewhere, so no margin was read. The modulator at tt, 0.3 uA, stopped with 'timestep too small' on the input stage's bias line 57 us into the run. Full-scale gain error with it was -0.81 to +0.79 % (3 sigma of 40 samples, slow_cold) and noise 63 to 66 pA.
+- **Integrators without the diode and its copy.** Gate tunnelling costs 0.165 nS/um2 at ff 85 C (13 nS for a 1u/80u stack against gm = 1.36 uS), so every 10 um2 on a state node adds 0.12 % of leak at fast_hot, while a 0.3 % sigma of the diode-to-copy ratio needs about 95 um2 per device. The cut that drops the diode and the copy leaves the MIM array (six 75u x 66.6u units for C1, two for C2, each under MIM.g), one 7.2 um2 output stack and the clamp on each state node. Integrator1's output is a regulated cascode (0.2 to 0.8 nS over corners against 9 to 20 nS for a plain 8u/4u cascode at 0.4 uA), and the reset current comes from a second replica at seven times the branch bias that is always on, so the replica line is never switched at release. Its bench operating point failed at slow_cold with the comparators as loads.
