@@ -107,3 +107,119 @@ plan's sizing rules.
      - State devices of 0.5u/40u (20 um2) at 0.55 V and PMOS feedback devices of 4u/16u. The
        mirror pair keeps 40u/40u for flicker noise; its gate current is open for the corners.
      - ``integrators`` at fast_hot; ``gain`` at fast_hot.
+
+Review of the first cut for corners, mismatch and layout
+--------------------------------------------------------
+
+The first cut was read as netlists and waveforms, with short single-bench runs on copies. Two
+proposed changes of architecture (an integrator without its diode and copy, and a DAC reference
+whose pin is the dominant pole) were then read by one reviewer with only the specification and
+the plan, who worked the cases by hand and checked the DAC's main loop and the integrator's
+output headroom with scratch simulations of ideal-biased devices. Cases marked open are in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 32 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 14
+     - DAC reference servo: a 2 % step of IREF overshoots 30 % at tt and 44 % at fast_hot;
+       a Tian probe reads 38 degrees at fast_hot with 1 pF on the pin and 20 with 5 pF. Lower
+       gain raises the margin but slows start-up, since the line and the pin are both slow
+       poles.
+     - serious
+     - Open. A second cut (pin as dominant pole, follower on the line, servo on the reference
+       cascode) reads 54 degrees at 1 pF and 65 at 10 pF at tt and fast_hot, but does not yet
+       run at slow_cold or in the modulator.
+     - ``feedback_loop_phase_margin`` and ``bias_startup`` rows.
+   * - 15
+     - Integrator leak under mismatch: 40 samples at fast_hot give sigma 1.25 % (integrator1)
+       and 1.04 % (integrator2), a fifth of them negative. The 0.5 um wide state devices carry
+       about 0.8 % of width mismatch each.
+     - serious
+     - Open. A diode-to-copy sigma of 0.3 % needs about 95 um2 per device, which costs 2.3 %
+       of leak in gate tunnelling at fast_hot.
+     - A 40-sample leak row at slow_cold and fast_hot (pending).
+   * - 16
+     - DC offset at the first summing node: the dark-bias cancellation gave 1.9 nA sigma
+       (0.0019 of density at one sigma).
+     - serious
+     - Fixed. One 25 nA dark line is shared by the dark sink and the cancel sink; 0.48 nA
+       sigma at slow_cold. Integrator1's own imbalance is still open.
+     - ``input_offset_density`` row (3 sigma of 40 samples, within +-0.005).
+   * - 17
+     - The integrators bench holds each state at its replica level, the loop's operating point
+       only at a density of 0.5, and leaves the input path and the DAC off the state node.
+     - serious
+     - Open. A bench with the real drivers at D = 0.1, 0.5 and 0.9 was built and moved the
+       worst gain from the replica level to D = 0.9 (input mirror at 0.9 uA); its operating
+       point fails at slow_cold with the comparators as loads.
+     - ``integrators``.
+   * - 18
+     - 107 of 238 MOS instances lie outside the models' valid range (L 0.13 to 10 um, W 0.15 to
+       10 um).
+     - serious
+     - Fixed for the input stage and mirror (10u/10u, 2u/10u and 4u/10u units). Open for the
+       integrators, the DAC and the bias tree.
+     - Every bench on the rebuilt cells.
+   * - 19
+     - RST release dips the replica lines (integrator1 from 0.56 V to -0.05 V) for about
+       4 us; they set the feedback cascodes and the comparator's threshold.
+     - moderate
+     - Open. An always-on reset replica, joined to the state node by RST, leaves the line
+       unswitched.
+     - A replica excursion figure of the modulator bench (not built).
+   * - 20
+     - Integrator1's output into the second state node is not cascoded; its conductance rises
+       from 19 nS to 255 nS when the second state is low at fast_hot. An NMOS cascode there
+       keeps only 21 to 45 mV at the second state's lowest excursion at fast_hot (reviewer's
+       scratch simulation).
+     - serious
+     - Open. A regulated cascode (0.2 to 0.8 nS) or a PMOS copy into the second node.
+     - ``integrators`` with the second state swept over its excursion.
+   * - 21
+     - The comparator is an integrating PMOS pre-stage driving a tail-less NMOS latch, a
+       double-tail comparator, where the specification names a StrongARM.
+     - moderate
+     - Kept. A StrongARM with its own clocked tail kicked about 16 mV back into the diode
+       loads and always decided one way; the pre-stage also cut the offset sigma from about
+       30 nA to 8 nA. The cell and the README describe it as a double-tail stage.
+     - ``decision`` block bench (offset under mismatch); modulator rows.
+   * - 22
+     - A circuit fault patched into a drawn cell's SPICE reaches no simulation, because the
+       extracted netlist is simulated.
+     - serious
+     - Circuit faults go into cells that stay schematic (bias, input_stage, comparator,
+       retiming_latch).
+     - The ``faults`` item (pending).
+   * - 23
+     - MIM units of 75u x 90u (6,750 um2) break MIM.g (5,625 um2 per device).
+     - moderate
+     - Open in the committed integrators. The second cut uses 75u x 66.6u units.
+     - DRC of the drawn core.
+   * - 24
+     - Integrators without the diode and the copy (proposed): the cell is no longer the lossless
+       integrator of Figure 5 of the reference, and no binding row forces that on the old bench.
+       The reviewer proposed keeping Figure 5 with a cascoded diode. On the real-driver bench two
+       cascoded Figure 5 versions read 29.6 and 28.8 dB at fast_hot, D = 0.9.
+     - serious
+     - Open. The choice stays with the next integrator cut.
+     - ``integrators`` on the real-driver bench at every corner.
+   * - 25
+     - Crossing ss, -40 C, 1.32 V: the first cut's integrators read a negative leak (gain
+       -1197 and -520 at 0.1 Hz), so no DC gain.
+     - serious
+     - Open, with the integrator rework.
+     - ``make crossings``.
+   * - 26
+     - DAC second cut: the servo's offset with a 4u/4u PMOS pair and loads of similar area is
+       about 1.6 mV sigma, 0.2 % of full scale (by hand); the reset replicas and the line
+       follower take power to 38.6 uW against the 35 uW design budget.
+     - low
+     - Larger servo devices; a 1 uA follower bias.
+     - ``gain`` with 40 samples; ``supply_power``.

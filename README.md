@@ -5,11 +5,13 @@ cobcurrentsigma is a second-order continuous-time current-mode delta-sigma modul
 ```
  IIN ─► input_stage ─► input_mirror ─►(s1)─► integrator1 ─1:1─►(s2)─► integrator2 ─1:1─► comparator ─► retiming_latch ─► DOUT
  (PD)   regulated       PMOS 1:1        ▲      45 pF              ▲      15 pF     + replica  diode loads,    open while
-        cascode         dump in RST     │                         │                           StrongARM       CLK is low
+        cascode         dump in RST     │                         │                           double-tail     CLK is low
                                    −b·Iref                 −(1−b)·ID2 + IB1 + ID2/2                                  │ b
  IREF ─► dac (servoed reference, out1 = Iref, out2 = ID2 = Iref/4) ◄──────────────────────────────────────────────────┘
           └─► bias (mirror tree: branch bias, IB1 + ID2/2 into s2, input-path and DAC bias)
 ```
+
+Here b is the latched decision (1 steers the DAC's first output into s1), ID2 = Iref/4 is the DAC's second output, and IB1 is the first integrator's branch bias, which the bias tree also sources into s2 so that integrator1's output current is balanced there at a density of one half.
 
 ## Results
 
@@ -48,7 +50,7 @@ make modulator    # modulator at Iin = 0.3 uA, typical corner; prints its densit
 make test         # measurement and post-processing tests (pytest)
 ```
 
-`make signoff` runs the whole sign-off, as `.ci/run` does, and `make benches` runs the block benches at tt.
+`make signoff` runs the whole sign-off, as `.ci/run` does, and `make benches` runs the block benches at tt. `make crossings` runs the block benches at the crossings of the supply, temperature and process ranges that the three sign-off corners leave out (ss at -40 C and 1.32 V, ff at 85 C and 1.08 V, tt at both temperatures at 1.08 V, and the passives against the transistors). It is not part of CI.
 
 ## Ports
 
@@ -65,12 +67,12 @@ make test         # measurement and post-processing tests (pytest)
 
 | Cell | Function |
 |---|---|
-| `input_stage` | regulated cascode holding IIN at 0.22 to 0.32 V, with a 0.1 uA dark bias that keeps its loop alive at Iin = 0 |
-| `input_mirror` | cascoded PMOS 1:1 mirror (40u/40u pair), dark-bias cancellation, output dumped during RST |
+| `input_stage` | regulated cascode holding IIN at 0.12 to 0.27 V, with a 25 nA dark bias that keeps its loop alive at Iin = 0; its dark line also sets the mirror's cancel sink |
+| `input_mirror` | cascoded PMOS 1:1 mirror (each side 3 x 3 units of 10u/10u), dark-bias cancellation from the stage's dark line, output dumped during RST |
 | `integrator1` | lossless integrator on 45 pF: state diode, feedback mirror returning the diode current, 1:1 output from the state node |
 | `integrator2` | the same topology on 15 pF, with a replica output that sets the comparator's threshold |
 | `dac` | NMOS 40u/40u reference servoed to the cell's drain, cascoded steering cells; out1 sinks Iref when b = 1, out2 sinks Iref/4 when b = 0 |
-| `comparator` | PMOS diode loads, integrating PMOS pre-stage, NMOS StrongARM latch and NOR SR latch cleared by RST |
+| `comparator` | double-tail comparator: PMOS diode loads, integrating PMOS pre-stage, tail-less NMOS latch of StrongARM form and NOR SR latch cleared by RST (the deviation from a plain StrongARM is in the design review) |
 | `retiming_latch` | static latch open while CLK is low, b forced to 0 by RST, DOUT buffer |
 | `bias` | mirror tree from one 40u/40u copy of the DAC reference line |
 | `cobcurrentsigma` | top cell with estimated wire loads; included by the benches, not listed as a cell |
@@ -81,9 +83,10 @@ make test         # measurement and post-processing tests (pytest)
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit per block |
 | `tb/` | the sign-off benches (`modulator`, `integrators`, `noise`, `gain`, `input_loop`); `tb/blocks/` holds block benches with their own configurations |
+| `crossings/` | the configuration of the crossing corners, outside the sign-off |
 | `cobcurrentsigma/` | measurement code that turns the benches' waveforms into figures |
 | `tests/` | tests of that code |
 | `signoff/` | the configuration, the copy of the locked limits and the pending list |
 | `doc/` | design review and design notes |
 
-The Python packages are numpy, scipy, matplotlib and pytest from PyPI.
+The Python packages are numpy (2.0 or later, for `np.trapezoid`), scipy, matplotlib and pytest from PyPI.
