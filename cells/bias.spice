@@ -12,17 +12,9 @@ xni1 ib_int1 nline VSS VSS sg13_lv_nmos w=1.2u l=16u    $ 0.3 uA
 xni2 ib_int2 nline VSS VSS sg13_lv_nmos w=1.2u l=16u    $ 0.3 uA
 
 * INPUT PATH
-* The dark line of the input stage, which also sets the cancellation, and the cancel cascode chain.
-xpst_1 stagesource_1 pref VDD VDD sg13_lv_pmos w=1u l=8u      $ 1u/40u, 0.11 uA into the dark line, 1:10 of a 4u/16u diode built from 1u/8u units
-xpst_2 stagesource_2 pref stagesource_1 VDD sg13_lv_pmos w=1u l=8u
-xpst_3 stagesource_3 pref stagesource_2 VDD sg13_lv_pmos w=1u l=8u
-xpst_4 stagesource_4 pref stagesource_3 VDD sg13_lv_pmos w=1u l=8u
-xpst_5 ib_stage pref stagesource_4 VDD sg13_lv_pmos w=1u l=8u
-xpmi_1 mirrorsource_1 pref VDD VDD sg13_lv_pmos w=1u l=8u      $ as xpst, 0.11 uA into the cancel cascode chain
-xpmi_2 mirrorsource_2 pref mirrorsource_1 VDD sg13_lv_pmos w=1u l=8u
-xpmi_3 mirrorsource_3 pref mirrorsource_2 VDD sg13_lv_pmos w=1u l=8u
-xpmi_4 mirrorsource_4 pref mirrorsource_3 VDD sg13_lv_pmos w=1u l=8u
-xpmi_5 ib_mirror pref mirrorsource_4 VDD sg13_lv_pmos w=1u l=8u
+* The dark bias and its cancellation come from these two, so they sit side by side.
+xpst ib_stage pref VDD VDD sg13_lv_pmos w=0.4u l=22u    $ 0.1 uA into the dark-bias diodes, narrow PMOS runs 35 % rich
+xpmi ib_mirror pref VDD VDD sg13_lv_pmos w=0.4u l=22u   $ 0.1 uA into the cancel diodes
 
 * DAC
 xpda ib_dac pref VDD VDD sg13_lv_pmos w=2u l=18u        $ 0.5 uA into the DAC's switch level

@@ -1,4 +1,4 @@
-noise: input-referred noise current, 10 Hz to 1 kHz, .noise estimate at 0.1, 0.5 and 0.9 uA
+noise: input-referred noise current, 10 Hz to 1 kHz, .noise estimate
 * Input stage, mirror, DAC and integrator1 share summing node 1, whose voltage is the output.
 * The DAC's first output is held on, which overstates its share against its mean current.
 * Its state is held at the replica level by a servo filtered at 1e9 s, silent in this band.
@@ -12,7 +12,7 @@ vrst0 rst0 0 0
 ipd iin 0 dc 0.5u ac 1
 cpd iin 0 2p
 xstage vdd 0 iin cg rgc rgc ib_stage input_stage
-xmirror vdd 0 cg s1 0 rst0 ib_mirror ib_stage input_mirror
+xmirror vdd 0 cg s1 0 rst0 ib_mirror input_mirror
 xdac vdd 0 iref nref s1 d2 vdd vdd 0 rst0 ib_dac dac
 xbias vdd 0 nref rst0 ib1 ib2 s2 ib_stage ib_mirror ib_dac bias
 xi1 vdd 0 s1 s2 rst0 ib1 integrator1
@@ -25,17 +25,10 @@ vd2 d2 0 0.55
 vib2 ib2 0 {vdd-0.5}
 
 .control
-foreach na 100 500 900
-  let photo = $na*1e-9
-  alter ipd dc = $&photo
-  destroy all
-  op
-  let level = v(s1)
-  let replica = v(xi1.rep)
-  print level replica > noise_{$na}na.txt
-  noise v(s1) ipd dec 20 10 1k
-  let inoise_pa = 1e12*inoise_total
-  print inoise_pa >> noise_{$na}na.txt
-end
+op
+noise v(s1) ipd dec 20 10 1k
+setplot noise2
+let inoise_pa = 1e12*inoise_total
+print inoise_pa
 .endc
 .end

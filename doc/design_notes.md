@@ -17,9 +17,7 @@ Failures met while building the first cut, each with its cause and the fix that 
 
 - **Mirror gain 2.5 % low at 1 uA with a plain diode input.** The output device had 0.17 V across it against the diode's 0.52 V. Fix: both sides of the 40u/40u pair are cascoded from one gate line. At slow_cold with the output at 0.73 V the NMOS-only pass switch ran out of gate drive, so the output passes a transmission gate.
 - **Dark-bias cancellation moved 8 nA over the summing-node swing.** The long NMOS sink has an Early voltage near 5 V. Fix: the sink hangs below the output cascode, with its own cascode copying the diode's drain voltage.
-- **Mirror pair gate current.** The 40u/40u pair drew 3.4 nA at tt and 8 nA at fast_hot at 0.9 uA, which showed as -0.66 % of full-scale gain at fast_hot. Fix: the pair is now 3 x 3 units of 10u/10u a side (900 um2). Its gate current at fast_hot falls from 7 to 3.9 nA at 0.9 uA, and the mirror's own slope error is -0.11 % (tt), -0.04 % (slow_cold) and -0.36 % (fast_hot) with ideal bias. The input noise rises from 64 to 67 pA at tt.
-- **Dark-bias offset of 1.9 nA sigma at slow_cold.** Two separate chains of 0.1 uA (a 0.4u-wide PMOS, a diode and a sink each) set the dark bias and its cancellation, so six devices added their mismatch. Fix: one dark line of 25 nA, the input stage's diode fed through its ibias port, with the dark sink and the cancel sink (160 um2 each) on that line. The booster runs at the same density, so iin sits at the dark line's level and the cancel sink's cascode copies it. The offset is now 0.48 nA sigma at slow_cold.
-- **Gain bench operating point failed in one sample of forty** at the -120 mV level, after eight separate operating points. Fix: a dc sweep of the photodiode current at each level, which carries each solution to the next, and the post checks the swept current it reads.
+- **Mirror pair gate current.** The 40u/40u pair draws 3.4 nA at tt and 8 nA at fast_hot at 0.9 uA, which shows as -0.66 % of full-scale gain at fast_hot. A 10u/10u pair would cut it but about quadruple the flicker noise. It stays open for the corner work.
 - **A diode-connected DAC reference could not match the cells to 0.1 %.** On this kit's models the 40u/40u unit gains 3.7 % of current between Vds = 0.17 and 0.3 V. Fix: the reference's drain is servoed to the out1 cell's drain by a small PMOS-input amplifier that drives the reference line.
 - **DAC switching charge of 1 to 4 fC per transition** against 1 fC planned, mostly a slow recovery of the switch level after the drivers switch. Open; the density at tt stays inside its row.
 - **First StrongARM always decided q = 0.** About 0.26 V of common-mode and 16 mV of differential kickback hit the high-impedance diode loads, and the SR latch loaded the two outputs unequally. Fix: 150 fF of MIM on each input, identical output gates, and a PMOS integrating pre-stage mirrored from the loads ahead of the NMOS StrongARM latch, which also cut the offset sigma from about 30 nA to 8 nA.
