@@ -149,9 +149,10 @@ output headroom with scratch simulations of ideal-biased devices. Cases marked o
      - DC offset at the first summing node: the dark-bias cancellation gave 1.9 nA sigma
        (0.0019 of density at one sigma).
      - serious
-     - Fixed. One 25 nA dark line is shared by the dark sink and the cancel sink; 0.48 nA
-       sigma at slow_cold. Integrator1's own imbalance is still open.
-     - ``input_offset_density`` row (3 sigma of 40 samples, within +-0.005).
+     - Open. A second cut shares one 25 nA dark line between the dark sink and the cancel
+       sink and reads 0.48 nA sigma at slow_cold, but it is not yet in the cells (see the
+       design notes). Integrator1's own imbalance is open too.
+     - A 40-sample offset row in density units (pending).
    * - 17
      - The integrators bench holds each state at its replica level, the loop's operating point
        only at a density of 0.5, and leaves the input path and the DAC off the state node.
@@ -164,8 +165,8 @@ output headroom with scratch simulations of ideal-biased devices. Cases marked o
      - 107 of 238 MOS instances lie outside the models' valid range (L 0.13 to 10 um, W 0.15 to
        10 um).
      - serious
-     - Fixed for the input stage and mirror (10u/10u, 2u/10u and 4u/10u units). Open for the
-       integrators, the DAC and the bias tree.
+     - Open. Second cuts of the input path, the DAC with the bias tree and the integrators
+       are built from in-range units but are not yet in the cells.
      - Every bench on the rebuilt cells.
    * - 19
      - RST release dips the replica lines (integrator1 from 0.56 V to -0.05 V) for about

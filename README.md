@@ -67,8 +67,8 @@ make test         # measurement and post-processing tests (pytest)
 
 | Cell | Function |
 |---|---|
-| `input_stage` | regulated cascode holding IIN at 0.12 to 0.27 V, with a 25 nA dark bias that keeps its loop alive at Iin = 0; its dark line also sets the mirror's cancel sink |
-| `input_mirror` | cascoded PMOS 1:1 mirror (each side 3 x 3 units of 10u/10u), dark-bias cancellation from the stage's dark line, output dumped during RST |
+| `input_stage` | regulated cascode holding IIN at 0.22 to 0.32 V, with a 0.1 uA dark bias that keeps its loop alive at Iin = 0 |
+| `input_mirror` | cascoded PMOS 1:1 mirror (40u/40u pair), dark-bias cancellation, output dumped during RST |
 | `integrator1` | lossless integrator on 45 pF: state diode, feedback mirror returning the diode current, 1:1 output from the state node |
 | `integrator2` | the same topology on 15 pF, with a replica output that sets the comparator's threshold |
 | `dac` | NMOS 40u/40u reference servoed to the cell's drain, cascoded steering cells; out1 sinks Iref when b = 1, out2 sinks Iref/4 when b = 0 |
