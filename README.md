@@ -15,27 +15,30 @@ Here b is the latched decision (1 steers the DAC's first output into s1), ID2 = 
 
 ## Results
 
-Schematic figures from first-cut transistors, copied from `build/signoff/cobcurrentsigma/spec/table.md` of a whole `signoff run signoff/cobcurrentsigma.toml` run by `.ci/run` on a clean clone (verdict SIGNOFF OPEN). No layout is drawn yet, so no row is on an extracted netlist. Rows that are open stand in `signoff/pending` with their reasons, and the model rows have no bench yet.
+Schematic figures of the first-cut transistors, from `build/signoff/cobcurrentsigma/spec/table.md` of a whole `signoff run signoff/cobcurrentsigma.toml`, run by `.ci/run` on a clean clone of this revision (verdict SIGNOFF OPEN). No layout is drawn yet, so no row is on an extracted netlist. Open rows stand in `signoff/pending` with their reasons. The margin is the worst figure's distance from its limit.
 
-| Row | Limit | Worst | Unit | Where | Status |
+| Row | Limit | Worst | Where | Margin | Status |
 |---|---|---|---|---|---|
-| Ones-density error at Iin = 0.3 uA over 128 cycles after 32 settling cycles, typical | at most 0.015 | 0.003125 |  | tt iin=0.3u | met on the schematic |
-| Ones-density error at Iin = 0.3 uA over 128 cycles after 32 settling cycles, every corner, core extracted | at most 0.025 | 0.010937 |  | fast_hot iin=0.3u | met on the schematic |
-| Peak state current of the first integrator over its bias current, transient at 0.1, 0.5 and 0.9 uA | at most 1 | 0.84854 |  | slow_cold iin=0.9u | met on the schematic |
-| Peak state current of the second integrator over its bias current, transient at 0.1, 0.5 and 0.9 uA | at most 1 | 0.6321 |  | slow_cold iin=0.1u | met on the schematic |
-| Phase margin of the regulated-cascode input stage's local loop, with the 2 pF photodiode | at least 45 | 62.264 | deg | fast_hot | met on the schematic |
-| DC current gain of the first integrator | at least 40 | 40.363 | dB | fast_hot | met on the schematic |
-| DC current gain of the second integrator | at least 40 | 38.56 | dB | fast_hot | missed on the schematic |
-| Input-referred noise current, 10 Hz to 1 kHz, input stage, DAC at its mean current and first integrator (.noise estimate) | at most 150 | 68.961 | pA | slow_cold | met on the schematic |
-| Full-scale gain error between input mirror and DAC, mean +/- 3 sigma of 40 mismatch samples | at least -3, at most 3 | 0.96223 | % | slow_cold, 3sigma of 40 samples | met on the schematic |
-| Supply power at Iin = 0.1, 0.5 and 0.9 uA | at most 90 | 13.015 | uW | tt iin=0.9u | met on the schematic |
-| Peak SNDR in a 1 kHz band, behavioural model with this corner's block parameters | at least 56 |  | dB |  | not measured |
-| Ones-density of the model against the transistors at Iin = 0.3 uA, same window | at most 0.015 |  |  |  | not measured |
-| peak_sndr_stretch | at least 62 |  | dB |  | not measured (stretch) |
-| integrator1_dc_gain_stretch | at least 50 | 40.363 | dB | fast_hot | missed on the schematic (stretch) |
-| integrator2_dc_gain_stretch | at least 50 | 38.56 | dB | fast_hot | missed on the schematic (stretch) |
+| Ones-density error at 0.3 uA, 128 cycles after 32, typical | at most 0.015 | 0.0031 | tt | 0.0119 | met on the schematic |
+| Ones-density error at 0.3 uA, every corner | at most 0.025 | 0.0109 | fast_hot | 0.0141 | met on the schematic |
+| First integrator's peak state current over its bias, 0.1 to 0.9 uA | at most 1 | 0.849 | slow_cold, 0.9 uA | 0.151 | met on the schematic |
+| Second integrator's peak state current over its bias, 0.1 to 0.9 uA | at most 1 | 0.632 | slow_cold, 0.1 uA | 0.368 | met on the schematic |
+| Input stage's loop phase margin, 2 pF photodiode | at least 45 deg | 62.3 deg | fast_hot | 17.3 deg | met on the schematic |
+| Phase margin of the other feedback amplifiers (DAC reference servo) | at least 45 deg | | | | open: no bench yet |
+| Start-up of the DAC outputs and branch biases | at most 50 us | | | | open: no bench yet |
+| DC current gain of the first integrator | at least 40 dB | 40.4 dB | fast_hot | 0.4 dB | met on the schematic |
+| DC current gain of the second integrator | at least 40 dB | 38.6 dB | fast_hot | -1.4 dB | missed on the schematic |
+| Input-referred noise, 10 Hz to 1 kHz (.noise estimate) | at most 150 pA | 69.0 pA | slow_cold | 81 pA | met on the schematic |
+| Full-scale gain error, 3 sigma of 40 samples | within +-3 % | 0.96 % | slow_cold | 2.04 % | met on the schematic |
+| Supply power at 0.1, 0.5 and 0.9 uA | at most 90 uW | 13.0 uW | tt, 0.9 uA | 77 uW | met on the schematic |
+| Peak SNDR in a 1 kHz band, model | at least 56 dB | | | | open: no model yet |
+| Model against transistors, ones-density at 0.3 uA | at most 0.015 | | | | open: no model yet |
+| Common-gate headroom of the input stage (project row) | at least 50 mV | 86.8 mV | slow_cold | 36.8 mV | met on the schematic |
+| Peak SNDR, stretch | at least 62 dB | | | | not measured |
+| First integrator's DC gain, stretch | at least 50 dB | 40.4 dB | fast_hot | -9.6 dB | missed (printed only) |
+| Second integrator's DC gain, stretch | at least 50 dB | 38.6 dB | fast_hot | -11.4 dB | missed (printed only) |
 
-One modulator run (177 cycles from a supply ramp, tt) took 245 s of one core at Iin = 0.5 uA with the deck as committed, measured by `/usr/bin/time` around `signoff sim` while two other runs shared the machine. The whole sign-off took 516 s on 8 cores.
+The whole `.ci/run` took 815 s for the sign-off on 8 cores and 88 min 37 s of CPU in all (user time of every child, as CI prints it). The twelve modulator runs make most of it.
 
 ## Sign-off
 
