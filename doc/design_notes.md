@@ -34,6 +34,7 @@ Failures met while building the first cut, each with its cause and the fix that 
 - **`-i(vdd)` after another vector in `wrdata`.** It was read as a subtraction and silently merged two columns. The post's field count caught it. Fix: the current is a named vector first.
 - **Modulator run of 5 min 42 s.** `tran 5n` also capped the step at 5 ns, and gear at reltol 1e-4 is slower than needed for a one-bit count. Fix: `tran 50n` with a 200 ns cap and the default integration, 1 min 48 s at tt before the step control of the next note was added.
 - **Modulator runs stopped with 'timestep too small' 30 to 40 ns after a rising clock edge**, at 0.1 to 0.9 uA and at random cycles, naming iin or iref. The solver had grown its step to 2.6 ns while the comparator's ramps rose and then failed as the latch regenerated. Trapezoidal integration, rshunt and itl4 = 100 did not help, and looser error control (trtol 7) also gave 24 uW against 12 uW and a second-integrator bias use of 0.89 against 0.24. Fix: gear at reltol 5e-4 and trtol 3, which reproduce the reltol 1e-4 figures, and a bench source whose corners are breakpoints every 4 ns through the regeneration window. One run in twelve still stopped, at a point where Newton failed on iin or iref, both high-impedance nodes inside high-gain loops (1 mV on the DAC's reference line moves iref by volts). Fix: vntol 1e-5 and abstol 1e-11, and 1 pF on the IREF pin for the pin and its source.
+- **CI printed zero CPU time.** `times | tail` ran `times` in a subshell of the pipe, which has no children of its own. Fix: `times` writes to a file that `tail` reads.
 - **Two of 40 mismatch samples of the gain bench at +-50 to 112 %.** Their first operating point failed, and ngspice fell back to a transient solution with every current near zero. Fix: more operating-point iterations, and the post refuses a summing-node level or DAC current that is not physical.
 
 ## Figure 5 with the real drivers
@@ -51,6 +52,10 @@ Two second cuts were built and run on their own, and neither is in this revision
 - **DAC reference with the pin as dominant pole.** An NMOS follower from the IREF pin drives the reference line and supplies its gate current, 12 pF of MIM on the pin makes the pin the dominant pole, and the drain servo drives the reference cascode's gate instead of the line, which then carries about 4,000 um2 of gate against 11,000. A replica cascode under the pin was tried first and dropped, because the units sit 0.12 V from VSS and gain 0.13 % of current per mV of drain there, so a 1u/2u replica's mismatch alone gave about 0.5 % sigma. The loops bench read 53.8 and 54.5 degrees with 1 pF and 65.1 and 66.6 degrees with 10 pF at tt and fast_hot, and the servo loop 64 degrees. At slow_cold the bench's operating point failed every stepping method and its 10 pF copies settled elsewhere, so no margin was read. The modulator at tt, 0.3 uA, stopped with 'timestep too small' on the input stage's bias line 57 us into the run. Full-scale gain error with it was -0.81 to +0.79 % (3 sigma of 40 samples, slow_cold) and noise 63 to 66 pA.
 - **Integrators without the diode and its copy.** Gate tunnelling costs 0.165 nS/um2 at ff 85 C (13 nS for a 1u/80u stack against gm = 1.36 uS), so every 10 um2 on a state node adds 0.12 % of leak at fast_hot, while a 0.3 % sigma of the diode-to-copy ratio needs about 95 um2 per device. The cut that drops the diode and the copy leaves the MIM array (six 75u x 66.6u units for C1, two for C2, each under MIM.g), one 7.2 um2 output stack and the clamp on each state node. Integrator1's output is a regulated cascode (0.2 to 0.8 nS over corners against 9 to 20 nS for a plain 8u/4u cascode at 0.4 uA), and the reset current comes from a second replica at seven times the branch bias that is always on, so the replica line is never switched at release. Its bench operating point failed at slow_cold with the comparators as loads.
 - **Input path from in-range units with one dark line.** The mirror pair becomes 3 x 3 units of 10u/10u a side (the 4 x 4 pair drew 7 nA of gate current at 0.9 uA at fast_hot, the 3 x 3 pair 3.9 nA), the dark bias falls to 25 nA, and one dark line sets both the dark sink and the cancel sink, which cut the offset at the first summing node from 1.9 nA to 0.48 nA sigma (40 samples, slow_cold). Its block rows were met at every corner: phase margin 68 to 87 degrees, common-gate headroom at least 174 mV, noise 65 to 71 pA (worst at 0.9 uA), full-scale gain error -1.17 to +0.88 % (3 sigma of 40 samples, slow_cold). In a whole sign-off run, though, the modulator stopped with 'timestep too small' on the stage's dark line or on IIN in three of twelve runs (slow_cold at 0.3 uA, tt at 0.5 uA and one more), late in the counted window, and a 1 Tohm shunt on every node did not cure it.
+
+## Crossings
+
+- **No DC gain at ss, -40 C, 1.32 V (first-cut integrators, `make crossings`, integrators bench only).** Both integrators read an in-phase gain of the wrong sign at 0.1 Hz (-1197 and -520), so their leak is negative there. The length-trimmed gds cancellation over-cancels once the supply is high and the gate current low. Open with the integrator rework.
 
 ## Layout flow
 
