@@ -55,7 +55,7 @@ Two second cuts were built and run on their own, and neither is in this revision
 
 ## Crossings
 
-- **No DC gain at ss, -40 C, 1.32 V (first-cut integrators, `make crossings`, integrators bench only).** Both integrators read an in-phase gain of the wrong sign at 0.1 Hz (-1197 and -520), so their leak is negative there. The length-trimmed gds cancellation over-cancels once the supply is high and the gate current low. Open with the integrator rework.
+- **No DC gain at ss, -40 C, 1.32 V (first-cut integrators, `make crossings`, integrators bench only).** Both integrators read an in-phase gain of the wrong sign at 0.1 Hz (-1197 and -520), so their leak is negative there. The cause was not traced. The length-trimmed gds cancellation is the first suspect, because its trim was set where the gate current is larger. Open with the integrator rework.
 
 ## Layout flow
 
