@@ -40,6 +40,8 @@ def figures(folder):
         "int2_release_offset_mv": 1e3 * start2,
         "x1_at_release": measure.state_units(start1, C1, IREF, period),
         "x2_at_release": measure.state_units(-start2, C2, IREF, period),
+        "int1_replica_excursion_mv": 1e3 * measure.replica_excursion(time, rep1, release, period),
+        "int2_replica_excursion_mv": 1e3 * measure.replica_excursion(time, rep2, release, period),
     }
     return {name: measure.finite(float(value), name) for name, value in result.items()}
 

@@ -140,6 +140,27 @@ def bias_ratio(state, level, sweep, current, share=0.9):
     return float(ratio.max())
 
 
+def replica_excursion(time, replica, release, period, before=2, settle=32, count=128):
+    """Largest signed move of a replica line from its running level through RST release.
+
+    The running level is the mean over the counted window (`settle` to `settle + count`
+    periods after release). The excursion is read from `before` periods ahead of release to
+    the end of the settling cycles and returned in volts, with the sign of the larger side."""
+    time = np.asarray(time, dtype=float)
+    replica = np.asarray(replica, dtype=float)
+    start = release - before * period
+    window_start = release + settle * period
+    window_stop = window_start + count * period
+    if not (time[0] <= start and window_stop <= time[-1]):
+        raise MeasureError("replica waveform does not cover release and the counted window")
+    running = (time >= window_start) & (time <= window_stop)
+    through = (time >= start) & (time <= window_start)
+    if running.sum() < 2 or through.sum() < 2:
+        raise MeasureError("too few replica samples")
+    deviation = replica[through] - float(np.mean(replica[running]))
+    return float(deviation[np.argmax(np.abs(deviation))])
+
+
 def state_units(voltage, capacitance, iref, period):
     """A state voltage in the loop's normalised units, x = C * V / ((Iref / 2) * T)."""
     return voltage * capacitance / (iref / 2 * period)

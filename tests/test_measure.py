@@ -174,6 +174,44 @@ def test_state_units():
     assert measure.state_units(0.12, 45e-12, 1e-6, PERIOD) == pytest.approx(5.53, rel=1e-2)
 
 
+# REPLICA AT RELEASE
+
+def replica_wave(dip, rise, level=0.56, cycles=180, release=10 * PERIOD):
+    """A replica line at `level` that dips by `dip` one period after release and later rises by `rise`."""
+    time = np.linspace(0, cycles * PERIOD, cycles * 50 + 1)
+    replica = np.full_like(time, level)
+    replica[(time > release + PERIOD) & (time < release + 2 * PERIOD)] -= dip
+    replica[(time > release + 5 * PERIOD) & (time < release + 6 * PERIOD)] += rise
+    return time, replica, release
+
+
+def test_replica_excursion_known_dip():
+    time, replica, release = replica_wave(0.02, 0.0)
+    assert measure.replica_excursion(time, replica, release, PERIOD) == pytest.approx(-0.02, abs=1e-9)
+
+
+def test_replica_excursion_keeps_the_larger_side_in_both_orders():
+    time, replica, release = replica_wave(0.02, 0.005)
+    assert measure.replica_excursion(time, replica, release, PERIOD) == pytest.approx(-0.02, abs=1e-9)
+    time, replica, release = replica_wave(0.005, 0.02)
+    assert measure.replica_excursion(time, replica, release, PERIOD) == pytest.approx(0.02, abs=1e-9)
+
+
+def test_replica_excursion_ignores_the_counted_window():
+    time, replica, release = replica_wave(0.0, 0.0)
+    replica[time > release + 100 * PERIOD] += 0.001
+    value = measure.replica_excursion(time, replica, release, PERIOD)
+    assert abs(value) < 0.001
+
+
+def test_replica_excursion_refuses_a_short_run():
+    time, replica, release = replica_wave(0.02, 0.0, cycles=100)
+    with pytest.raises(measure.MeasureError):
+        measure.replica_excursion(time, replica, release, PERIOD)
+    with pytest.raises(measure.MeasureError):
+        measure.replica_excursion(time, replica, PERIOD, PERIOD)
+
+
 # INTEGRATOR GAIN
 
 def test_gain_and_leak_known_answer():
