@@ -22,7 +22,7 @@ benches:
 
 # Block benches at the crossings of the ranges; the table is build/crossings/spec/table.md.
 crossings: setup
-	signoff sim crossings/crossings.toml integrators gain noise input_loop --out build/crossings
+	signoff sim crossings/crossings.toml integrators gain noise input_loop modulator --out build/crossings
 
 clean:
 	rm -rf build

@@ -10,28 +10,28 @@ C1 = 45e-12
 C2 = 15e-12
 IREF = 1e-6
 SETTLE = 32
-COUNT = 128
 
 
 def figures(folder):
-    iin, release, period, vdd = measure.read_values(
-        os.path.join(folder, "mod_params.txt"), ["p_iin", "p_trel", "p_period", "p_vdd"])
+    iin, release, period, vdd, count = measure.read_values(
+        os.path.join(folder, "mod_params.txt"), ["p_iin", "p_trel", "p_period", "p_vdd", "p_count"])
+    count = int(round(count))
     sweep1, (iv1,) = measure.read_columns(os.path.join(folder, "mod_iv1.txt"), 1)
     sweep2, (iv2,) = measure.read_columns(os.path.join(folder, "mod_iv2.txt"), 1)
     time, (clock, dout, state1, state2, rep1, rep2, supply) = measure.read_columns(
         os.path.join(folder, "mod_tran.txt"), 7)
 
-    ones, _ = measure.count_ones(time, clock, dout, vdd, release, SETTLE, COUNT)
+    ones, _ = measure.count_ones(time, clock, dout, vdd, release, SETTLE, count)
     after = time >= release
     window_start = release + SETTLE * period
-    window_stop = window_start + COUNT * period
+    window_stop = window_start + count * period
     level1 = float(np.mean(rep1[after]))
     level2 = float(np.mean(rep2[after]))
     start1 = float(np.interp(release, time, state1)) - float(np.interp(release, time, rep1))
     start2 = float(np.interp(release, time, state2)) - float(np.interp(release, time, rep2))
 
     result = {
-        "density_error": measure.density_error(ones, COUNT, iin, IREF),
+        "density_error": measure.density_error(ones, count, iin, IREF),
         "ones": ones,
         "power_uw": measure.mean_power_uw(time, supply, vdd, window_start, window_stop),
         "int1_bias_ratio": measure.bias_ratio(state1[after], level1, sweep1, iv1),
@@ -40,8 +40,8 @@ def figures(folder):
         "int2_release_offset_mv": 1e3 * start2,
         "x1_at_release": measure.state_units(start1, C1, IREF, period),
         "x2_at_release": measure.state_units(-start2, C2, IREF, period),
-        "int1_replica_excursion_mv": 1e3 * measure.replica_excursion(time, rep1, release, period),
-        "int2_replica_excursion_mv": 1e3 * measure.replica_excursion(time, rep2, release, period),
+        "int1_replica_excursion_mv": 1e3 * measure.replica_excursion(time, rep1, release, period, count=count),
+        "int2_replica_excursion_mv": 1e3 * measure.replica_excursion(time, rep2, release, period, count=count),
     }
     return {name: measure.finite(float(value), name) for name, value in result.items()}
 

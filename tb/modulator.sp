@@ -1,13 +1,15 @@
 modulator: whole IP from a supply ramp, 32 settling and 128 counted cycles
 .param iin=0.3u
+.param counted=128
 .option method=gear reltol=5e-4 trtol=3 vntol=1e-5 abstol=1e-11
 .param period=1.953125u
 .param trel={16*period+50n}
-.param tstop={trel+161*period}
+.param tstop={trel+(33+counted)*period}
 .csparam input_current={iin}
 .csparam release_time={trel}
 .csparam clock_period={period}
 .csparam stop_time={tstop}
+.csparam counted_cycles={counted}
 .csparam supply={vdd}
 
 * SUPPLY AND INPUTS
@@ -58,5 +60,6 @@ echo "p_iin = $&input_current" > mod_params.txt
 echo "p_trel = $&release_time" >> mod_params.txt
 echo "p_period = $&clock_period" >> mod_params.txt
 echo "p_vdd = $&supply" >> mod_params.txt
+echo "p_count = $&counted_cycles" >> mod_params.txt
 .endc
 .end
