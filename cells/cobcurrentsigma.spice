@@ -14,8 +14,10 @@ xcmp VDD VSS cmpp cmpn CLK RST q qb comparator
 xlatch VDD VSS q qb CLK RST b bb DOUT retiming_latch
 
 * FEEDBACK AND BIAS
-xdac VDD VSS IREF nref s1 s2 VDD b bb RST ib_dac dac
-xbias VDD VSS nref RST ib_int1 ib_int2 s2 ib_stage ib_mirror ib_dac bias
+* The DAC's follower output and the gate line, and its servo output and the reference
+* cascode's gate, are joined here so that a bench can break either loop.
+xdac VDD VSS IREF line line servo servo s1 s2 VDD b bb RST ib_dac ib_servo half dac
+xbias VDD VSS line RST ib_int1 ib_int2 s2 half ib_stage ib_mirror ib_dac line ib_servo bias
 
 * WIRE LOADS
 * Estimates for routing between blocks, replaced by extraction once the core is drawn.
@@ -28,7 +30,7 @@ cw6 q VSS 3f
 cw7 qb VSS 3f
 cw8 b VSS 10f
 cw9 bb VSS 10f
-cw10 nref VSS 10f
+cw10 line VSS 10f
 cw11 RST VSS 20f
 cw12 CLK VSS 10f
 .ends cobcurrentsigma

@@ -1,0 +1,110 @@
+startup: DAC and bias tree from a supply ramp, IREF from a source with compliance to VDD
+
+.param ramp=1u cpin=1p
+.param hold=31.25u
+.option method=gear gmin=1e-15
+
+* SUPPLY, REFERENCE AND RESET
+* RST rises with the supply and falls 16 clock periods after the supply is final, as
+* long as the modulator bench holds it. The reference is a PMOS mirror whose input
+* current ramps with the supply, so the pin never rises above VDD.
+vdd vdd 0 pwl(0 0 {ramp} {vdd})
+iset set 0 pwl(0 0 {ramp} 1u)
+xsource set set vdd vdd sg13_lv_pmos w=10u l=10u
+vrsts rsts 0 pwl(0 0 {ramp} {vdd} {ramp+hold} {vdd} {ramp+hold+2n} 0)
+rrst rsts rst 500
+vb high 0 pwl(0 0 {ramp} {vdd})
+
+* Copy a runs with b high, so out1 reaches its summing node. Copy b runs with b low for
+* out2. Each has its own reference, tree and real loads. The summing nodes sit at the
+* integrators' replica levels.
+.include $ROOT/cells/cobcurrentsigma.spice
+
+* COPY A, b high
+xdac_a vdd 0 iref_a line_a line_a servo_a servo_a dacout1_a dacout2_a vdd high 0 rst dac_level_a dac_tail_a dac_half_a dac
+xbias_a vdd 0 line_a rst tree_int1_a tree_int2_a tree_sum2_a tree_half_a tree_stage_a tree_mirror_a tree_dac_a tree_buffer_a tree_servo_a bias
+xsource2_a iref_a set vdd vdd sg13_lv_pmos w=10u l=10u
+cpin_a iref_a 0 {cpin}
+vout1_a level1_a dacout1_a 0
+vout2_a level2_a dacout2_a 0
+vsum2_a tree_sum2_a level2_a 0
+vhalf_a dac_half_a tree_half_a 0
+vdac_a tree_dac_a dac_level_a 0
+vservo_a tree_servo_a dac_tail_a 0
+vbuffer_a line_a tree_buffer_a 0
+vint1_a load_int1_a tree_int1_a 0
+vint2_a load_int2_a tree_int2_a 0
+vstage_a tree_stage_a load_stage_a 0
+vmirror_a tree_mirror_a load_mirror_a 0
+xint1_a vdd 0 state1_a int1out_a rst load_int1_a integrator1
+xint2_a vdd 0 state2_a int2out_a int2ref_a rst load_int2_a integrator2
+elevel1_a level1_a 0 xint1_a.rep 0 1
+elevel2_a level2_a 0 xint2_a.rep 0 1
+vint1out_a level2_a int1out_a 0
+xcmpplus_a int2out_a int2out_a vdd vdd sg13_lv_pmos w=8u l=2u
+xcmpminus_a int2ref_a int2ref_a vdd vdd sg13_lv_pmos w=8u l=2u
+ipd_a iin_a 0 0
+cpd_a iin_a 0 2p
+xstage_a vdd 0 iin_a cg_a rgc_a rgc_a load_stage_a input_stage
+xmirror_a vdd 0 cg_a mirrorout_a 0 rst load_mirror_a input_mirror
+vmirrorout_a level1_a mirrorout_a 0
+
+* COPY B, b low
+xdac_b vdd 0 iref_b line_b line_b servo_b servo_b dacout1_b dacout2_b vdd 0 high rst dac_level_b dac_tail_b dac_half_b dac
+xbias_b vdd 0 line_b rst tree_int1_b tree_int2_b tree_sum2_b tree_half_b tree_stage_b tree_mirror_b tree_dac_b tree_buffer_b tree_servo_b bias
+xsource2_b iref_b set vdd vdd sg13_lv_pmos w=10u l=10u
+cpin_b iref_b 0 {cpin}
+vout1_b level1_b dacout1_b 0
+vout2_b level2_b dacout2_b 0
+vsum2_b tree_sum2_b level2_b 0
+vhalf_b dac_half_b tree_half_b 0
+vdac_b tree_dac_b dac_level_b 0
+vservo_b tree_servo_b dac_tail_b 0
+vbuffer_b line_b tree_buffer_b 0
+vint1_b load_int1_b tree_int1_b 0
+vint2_b load_int2_b tree_int2_b 0
+vstage_b tree_stage_b load_stage_b 0
+vmirror_b tree_mirror_b load_mirror_b 0
+xint1_b vdd 0 state1_b int1out_b rst load_int1_b integrator1
+xint2_b vdd 0 state2_b int2out_b int2ref_b rst load_int2_b integrator2
+elevel1_b level1_b 0 xint1_b.rep 0 1
+elevel2_b level2_b 0 xint2_b.rep 0 1
+vint1out_b level2_b int1out_b 0
+xcmpplus_b int2out_b int2out_b vdd vdd sg13_lv_pmos w=8u l=2u
+xcmpminus_b int2ref_b int2ref_b vdd vdd sg13_lv_pmos w=8u l=2u
+ipd_b iin_b 0 0
+cpd_b iin_b 0 2p
+xstage_b vdd 0 iin_b cg_b rgc_b rgc_b load_stage_b input_stage
+xmirror_b vdd 0 cg_b mirrorout_b 0 rst load_mirror_b input_mirror
+vmirrorout_b level1_b mirrorout_b 0
+
+.control
+foreach ramp 1u 1m
+  foreach cap 1p 10p
+    alterparam ramp = $ramp
+    alterparam cpin = $cap
+    reset
+    let final = $ramp
+    let stop = final + 91.25u
+    let start = final - 2u
+    if start < 0
+      let start = 0
+    end
+    tran 100n $&stop $&start
+    let out1 = i(vout1_a)
+    let out2 = i(vout2_b)
+    let sum2 = i(vsum2_a)
+    let half = i(vhalf_a)
+    let int1 = i(vint1_a)
+    let int2 = i(vint2_a)
+    let stage = i(vstage_a)
+    let mirror = i(vmirror_a)
+    let level = i(vdac_a)
+    let tail = i(vservo_a)
+    let buffer = i(vbuffer_a)
+    wrdata startup_{$ramp}_{$cap}.txt out1 out2 sum2 half int1 int2 stage mirror level tail buffer
+    echo "final_{$ramp}_{$cap} = $&final" >> startup_cases.txt
+  end
+end
+.endc
+.end
