@@ -18,7 +18,7 @@ signoff:
 	signoff run $(CONFIG)
 
 benches:
-	signoff sim $(CONFIG) integrators noise gain input_loop --corner tt
+	signoff sim $(CONFIG) integrators noise gain input_loop loops startup --corner tt
 
 # Block benches at the crossings of the ranges; the table is build/crossings/spec/table.md.
 crossings: setup

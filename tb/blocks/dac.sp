@@ -11,6 +11,9 @@ vdd vdd 0 {vdd}
 vsup vdd vcell 0
 iref vdd ir dc 1u ac 1
 ibias vdd ib 0.5u
+itail vdd tail 0.5u
+ibuffer line 0 3u
+vhalf half 0 0.7
 
 * SUMMING NODES AND DUMP
 vo1 o1 0 0.55
@@ -23,7 +26,7 @@ vb b 0 dc {vdd} pulse(0 {vdd} {tfirst} {edge} {edge} {period-edge} {2*period})
 vbb bb 0 dc 0 pulse({vdd} 0 {tfirst} {edge} {edge} {period-edge} {2*period})
 vrst rst 0 dc 0 pulse({vdd} 0 {trst} {edge} {edge} 1 2)
 
-xdut vcell 0 ir nref o1 o2 dmp b bb rst ib dac
+xdut vcell 0 ir line line servo servo o1 o2 dmp b bb rst ib tail half dac
 
 .option method=gear reltol=1e-4 itl1=1000
 .control
@@ -46,10 +49,10 @@ echo "err1_037_ppm = $err1_037"
 echo "err1_055_ppm = $err1_055"
 echo "err1_073_ppm = $err1_073"
 echo "swing1_ppm = $&s"
-let vn = v(nref)
+let vn = v(line)
 let vi = v(ir)
 let vc = v(ib)
-echo "v_nref = $&vn"
+echo "v_line = $&vn"
 echo "v_iref = $&vi"
 echo "v_ibias = $&vc"
 

@@ -61,7 +61,7 @@ make test         # measurement and post-processing tests (pytest)
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | IIN | analog | photodiode cathode; Iin flows out of the pin into the photodiode, anode at VSS |
-| IREF | analog | 1 uA flows into the pin; the pin sits at 0.09 to 0.15 V |
+| IREF | analog | 1 uA flows into the pin, which sits at 0.35 to 0.62 V over the corners; the source may add 1 to 10 pF to the pin |
 | CLK | input | 512 kHz; the comparator decides on the rising edge |
 | RST | input | active high; clamps both states, dumps the input and DAC currents, clears the latches |
 | DOUT | output | one-bit stream, changes just after the falling edge of CLK, read on the rising edge |
@@ -74,10 +74,10 @@ make test         # measurement and post-processing tests (pytest)
 | `input_mirror` | cascoded PMOS 1:1 mirror (40u/40u pair), dark-bias cancellation, output dumped during RST |
 | `integrator1` | lossless integrator on 45 pF: state diode, feedback mirror returning the diode current, 1:1 output from the state node |
 | `integrator2` | the same topology on 15 pF, with a replica output that sets the comparator's threshold |
-| `dac` | NMOS 40u/40u reference servoed to the cell's drain, cascoded steering cells; out1 sinks Iref when b = 1, out2 sinks Iref/4 when b = 0 |
+| `dac` | array of 10u/10u NMOS units: a cascoded reference whose pin drives the gate line through a follower, a servo that holds the reference drain at the cell's, cascoded steering cells; out1 sinks Iref when b = 1, out2 sinks Iref/4 when b = 0 |
 | `comparator` | double-tail comparator: PMOS diode loads, integrating PMOS pre-stage, tail-less NMOS latch of StrongARM form and NOR SR latch cleared by RST (the deviation from a plain StrongARM is in the design review) |
 | `retiming_latch` | static latch open while CLK is low, b forced to 0 by RST, DOUT buffer |
-| `bias` | mirror tree from one 40u/40u copy of the DAC reference line |
+| `bias` | mirror tree from a cascoded 16-unit copy of the DAC reference line, with cascoded NMOS sinks |
 | `cobcurrentsigma` | top cell with estimated wire loads; included by the benches, not listed as a cell |
 
 ## Files
@@ -85,7 +85,7 @@ make test         # measurement and post-processing tests (pytest)
 | Path | Contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit per block |
-| `tb/` | the sign-off benches (`modulator`, `integrators`, `noise`, `gain`, `input_loop`); `tb/blocks/` holds block benches with their own configurations |
+| `tb/` | the sign-off benches (`modulator`, `integrators`, `noise`, `gain`, `input_loop`, `loops`, `startup`); `tb/blocks/` holds block benches with their own configurations |
 | `crossings/` | the configuration of the crossing corners, outside the sign-off |
 | `cobcurrentsigma/` | measurement code that turns the benches' waveforms into figures |
 | `tests/` | tests of that code |
