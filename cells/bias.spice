@@ -22,7 +22,7 @@ xnrd1 xref line nrd1 VSS sg13_lv_nmos w=10u l=10u
 xnrd2 nrd1 line nrd2 VSS sg13_lv_nmos w=10u l=10u
 xnrd3 nrd2 line nrd3 VSS sg13_lv_nmos w=10u l=10u
 xnrd4 nrd3 line VSS VSS sg13_lv_nmos w=10u l=10u
-xnrc pref ib_dac xref VSS sg13_lv_nmos w=1u l=2u         $ as the DAC cell cascode
+xnrcas pref ib_dac xref VSS sg13_lv_nmos w=1u l=2u         $ as the DAC cell cascode
 
 * PMOS LINE
 * The unit is two 4u/9u in series at 1 uA, which puts the line within 1 mV of the first

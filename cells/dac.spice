@@ -4,8 +4,8 @@
 * UNIT ARRAY
 * Every current device is built from 10u/10u units on the line, four in series for
 * 0.25 uA. The reference and out1 hold four such stacks each, out2 one, and the half
-* stack for ID2/2 eight units in series, so every ratio is a count of units. The 44
-* units and four dummies fill a 6 x 8 grid inside a ring of dummies. Each group takes
+* stack for ID2/2 eight units in series. The 44 units and four dummies fill a 6 x 8
+* grid inside a ring of dummies. Each group takes
 * cells in pairs placed symmetrically about the centre (reference and out1 interleaved
 * as a checkerboard, out2 and the half stack on the two middle rows), so every group
 * has its centroid at the centre of the array.
@@ -30,14 +30,14 @@ xrd2 rd1 line rd2 VSS sg13_lv_nmos w=10u l=10u
 xrd3 rd2 line rd3 VSS sg13_lv_nmos w=10u l=10u
 xrd4 rd3 line VSS VSS sg13_lv_nmos w=10u l=10u
 xrcas iref reference_cascode rdrain VSS sg13_lv_nmos w=20u l=1u ng=2 $ weak inversion, low gate level for the servo's output swing
-xfol VDD iref buffer VSS sg13_lv_nmos w=20u l=10u ng=2 $ lifts the pin 0.2 to 0.4 V above the line, so the cascode stays saturated
+xfol VDD iref buffer VSS sg13_lv_nmos w=20u l=10u ng=2 $ lifts the pin 0.19 to 0.33 V above the line, so the cascode stays saturated
 xcp1 iref VSS cap_cmim w=60u l=60u                  $ 2 x 5.4 pF on the pin
 xcp2 iref VSS cap_cmim w=60u l=60u
 
 * PIN SHUNT
-* A narrow diode from the pin into the reference drain carries 1 to 20 % of IREF past the
-* cascode. It bounds the pin's impedance, so the transient solver always has a defined pin
-* voltage, and it changes no current: all of IREF still flows through the reference.
+* A narrow diode from the pin into the reference drain gives the pin a DC path besides the
+* loop. The modulator bench stopped on this node without it. Its current still flows
+* through the reference, so no copy changes.
 xshunt iref iref rdrain VSS sg13_lv_nmos w=0.15u l=10u
 
 * DRAIN SERVO
@@ -69,7 +69,7 @@ xcomp servo_out VSS cap_cmim w=40u l=40u             $ 2.4 pF, dominant pole of 
 
 * START-UP
 * Until the servo has a tail current the reference cascode is off and the pin rises. This
-* device then lifts the cascode gate. In operation its Vgs is -0.03 to -0.1 V.
+* device then lifts the cascode gate. In operation its Vgs is near -0.07 V.
 xsu VDD line servo_out VSS sg13_lv_nmos w=0.3u l=10u
 
 * CASCODE LEVEL
