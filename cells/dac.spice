@@ -34,12 +34,6 @@ xfol VDD iref buffer VSS sg13_lv_nmos w=20u l=10u ng=2 $ lifts the pin 0.19 to 0
 xcp1 iref VSS cap_cmim w=60u l=60u                  $ 2 x 5.4 pF on the pin
 xcp2 iref VSS cap_cmim w=60u l=60u
 
-* PIN SHUNT
-* A narrow diode from the pin into the reference drain gives the pin a DC path besides the
-* loop. The modulator bench stopped on this node without it. Its current still flows
-* through the reference, so no copy changes.
-xshunt iref iref rdrain VSS sg13_lv_nmos w=0.15u l=10u
-
 * DRAIN SERVO
 * Holds the reference drain at out1's drain, where a unit gains 0.13 % of current per mV.
 * Both inputs sit near 0.12 V, so the input pair is PMOS with its well on VDD.

@@ -30,9 +30,11 @@ cdout dout 0 20f
 * STEP CONTROL
 * The comparator regenerates 10 to 50 ns after each rising edge. Left to itself the solver
 * grows its step to a few ns while the ramps rise and then stops with 'timestep too small'.
-* This source reaches nothing in the IP. Its corners, every 4 ns through that window, are
-* breakpoints that keep the step short there.
-vstep step 0 pwl(0 0 {period/2+4n} 1 {period/2+8n} 0 {period/2+12n} 1 {period/2+16n} 0 {period/2+20n} 1 {period/2+24n} 0 {period/2+28n} 1 {period/2+32n} 0 {period/2+36n} 1 {period/2+40n} 0 {period/2+44n} 1 {period/2+48n} 0 {period/2+52n} 1 {period/2+56n} 0 {period/2+60n} 1 {period} 0) r=0
+* This source reaches nothing in the IP. Its corners, every 2 ns through that window and
+* through the first 20 ns after each falling edge, where the retiming latch switches, are
+* breakpoints that keep the step short there. With corners every 4 ns and none at the
+* falling edge, three runs in twelve stopped at one such edge.
+vstep step 0 pwl(0 0 2n 1 4n 0 6n 1 8n 0 10n 1 12n 0 14n 1 16n 0 18n 1 20n 0 {period/2+4n} 1 {period/2+6n} 0 {period/2+8n} 1 {period/2+10n} 0 {period/2+12n} 1 {period/2+14n} 0 {period/2+16n} 1 {period/2+18n} 0 {period/2+20n} 1 {period/2+22n} 0 {period/2+24n} 1 {period/2+26n} 0 {period/2+28n} 1 {period/2+30n} 0 {period/2+32n} 1 {period/2+34n} 0 {period/2+36n} 1 {period/2+38n} 0 {period/2+40n} 1 {period/2+42n} 0 {period/2+44n} 1 {period/2+46n} 0 {period/2+48n} 1 {period/2+50n} 0 {period/2+52n} 1 {period/2+54n} 0 {period/2+56n} 1 {period/2+58n} 0 {period/2+60n} 1 {period} 0) r=0
 rstep step 0 1meg
 
 .include $ROOT/cells/cobcurrentsigma.spice
