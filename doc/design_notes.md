@@ -45,11 +45,27 @@ A rewrite of the integrators bench was tried that holds each state at the loop's
 - **Self-cascoded diode and copy (cascode gates on the state node, 2u/1u): 28.8 dB at fast_hot, 40.2 dB at tt.** The two composite devices see the same gates, but the copy's cascode drain sits on the PMOS mirror's input, 0.4 V from the state node, and the PMOS return adds its own gds.
 - **Without the diode and the copy** (MIM array, one cascoded output stack and the clamp on the node) the same bench read 58.7 and 57.3 dB at tt and 40.7 and 50.5 dB at fast_hot, but its operating point failed at slow_cold and no modulator run was made. That cell is no longer the lossless integrator of Figure 5, and it needs the architecture review before it can replace the first cut.
 
+## DAC and bias tree, second cut
+
+The DAC and the bias tree are built from 10u/10u units. The IREF pin is the drain of the reference cascode and carries the loop's dominant pole (10.8 pF of MIM), an NMOS follower from the pin drives the gate line, and the drain servo drives the cascode's gate. Figures are from `signoff sim` on the schematic.
+
+- **Diode-connected reference failed at fast_hot.** With the pin as the gate line itself (one pole, no follower), the line sat at 0.160 V and out1's drain at 0.162 V, so the reference cascode had no Vds and the servo left the reference drain 3.4 mV off. Fix: the follower (20u/10u, 3 uA) lifts the pin 0.19 to 0.33 V above the line.
+- **Bias branches 7 to 15 % rich (ib_int1 0.345 uA for 0.3).** The tree's copy of the line had its drain on a PMOS diode at 0.55 V while the reference sits near 0.13 V, where a unit gains 0.13 % per mV, and the NMOS sinks ran at 0.6 V against their diode's 0.25 V. Fix: the copy is cascoded like a DAC cell and every 0.3 uA sink is cascoded from a diode stacked on the NMOS line. ib_int1 is 0.302 to 0.303 uA at the three corners.
+- **Start-up deadlock of the cascoded copy.** Its cascode gate is the DAC's switch level, which the tree itself feeds. Fix: the switch level comes from a separate uncascoded copy.
+- **Series stacks do not divide current by their height.** A four-high 4u/8u PMOS stack gave 0.533 uA against a two-high diode at 1 uA. Fix: ratios are parallel counts of identical stacks.
+- **Input-path sources 5 to 9 % low.** The new PMOS line sat 9 to 16 mV lower in Vsg than the first cut's. Fix: two 4u/9u in series, within 1 mV of the first cut's level at the three corners.
+- **ID2/2 a few percent rich.** A stack with its drain on the PMOS diode does not match out2, whose drain sits at the cell level. Fix: the ID2/2 stack sits in the DAC array, cascoded from the switch level, and a DAC port (`half`) feeds it to the tree's PMOS mirror into the second summing node.
+- **Servo offset of 0.9 mV sigma** with single 1u/10u loads. Fix: each load is three stacks of three units. The larger loads cut the servo's margin from 77 to 62 degrees, and 2.4 pF of compensation in place of 1.35 pF brought it back to 69 to 72 degrees.
+- **The modulator stopped on iref at fast_hot, 0.3 uA,** 17 ns after a rising clock edge with the pin static to six digits, and a 1 fF change of a wire load let the run pass that point. A diode from the pin into the reference drain also let it pass, but then one gain-bench mismatch sample of 40 lost its operating point at slow_cold. The diode was taken out again, because the cause was the solver's step during regeneration (next section).
+
+## Solver stops at the clock edges
+
+- **'Timestep too small' naming iin or iref, 3 runs in 12.** In runs that saved every node, the named node and the input path were static to 10 uV over the last 20 us. ngspice names the last node that failed its Newton test in node order, and iin is the deck's second node. Every stop lay 17 to 19 ns after a rising clock edge (the comparator regenerating) or 0.5 ns after a falling edge (the retiming latch switching), with the step near 4 ns. Fix: the step-control source has breakpoints every 2 ns from 4 to 60 ns after each rising edge and through the first 20 ns after each falling edge. The three stopped runs of the input path's second cut (tt 0.3 uA, fast_hot 0.5 uA, slow_cold 0.9 uA) and the DAC's stopped run (fast_hot 0.3 uA) then finished, with the maximum step left at 200 ns.
+
 ## Second cuts not yet in the cells
 
 Two second cuts were built and run on their own, and neither is in this revision because neither has run in the modulator at every corner.
 
-- **DAC reference with the pin as dominant pole.** An NMOS follower from the IREF pin drives the reference line and supplies its gate current, 12 pF of MIM on the pin makes the pin the dominant pole, and the drain servo drives the reference cascode's gate instead of the line, which then carries about 4,000 um2 of gate against 11,000. A replica cascode under the pin was tried first and dropped, because the units sit 0.12 V from VSS and gain 0.13 % of current per mV of drain there, so a 1u/2u replica's mismatch alone gave about 0.5 % sigma. The loops bench read 53.8 and 54.5 degrees with 1 pF and 65.1 and 66.6 degrees with 10 pF at tt and fast_hot, and the servo loop 64 degrees. At slow_cold the bench's operating point failed every stepping method and its 10 pF copies settled elsewhere, so no margin was read. The modulator at tt, 0.3 uA, stopped with 'timestep too small' on the input stage's bias line 57 us into the run. Full-scale gain error with it was -0.81 to +0.79 % (3 sigma of 40 samples, slow_cold) and noise 63 to 66 pA.
 - **Integrators without the diode and its copy.** Gate tunnelling costs 0.165 nS/um2 at ff 85 C (13 nS for a 1u/80u stack against gm = 1.36 uS), so every 10 um2 on a state node adds 0.12 % of leak at fast_hot, while a 0.3 % sigma of the diode-to-copy ratio needs about 95 um2 per device. The cut that drops the diode and the copy leaves the MIM array (six 75u x 66.6u units for C1, two for C2, each under MIM.g), one 7.2 um2 output stack and the clamp on each state node. Integrator1's output is a regulated cascode (0.2 to 0.8 nS over corners against 9 to 20 nS for a plain 8u/4u cascode at 0.4 uA), and the reset current comes from a second replica at seven times the branch bias that is always on, so the replica line is never switched at release. Its bench operating point failed at slow_cold with the comparators as loads.
 - **Input path from in-range units with one dark line.** The mirror pair becomes 3 x 3 units of 10u/10u a side (the 4 x 4 pair drew 7 nA of gate current at 0.9 uA at fast_hot, the 3 x 3 pair 3.9 nA), the dark bias falls to 25 nA, and one dark line sets both the dark sink and the cancel sink, which cut the offset at the first summing node from 1.9 nA to 0.48 nA sigma (40 samples, slow_cold). Its block rows were met at every corner: phase margin 68 to 87 degrees, common-gate headroom at least 174 mV, noise 65 to 71 pA (worst at 0.9 uA), full-scale gain error -1.17 to +0.88 % (3 sigma of 40 samples, slow_cold). In a whole sign-off run, though, the modulator stopped with 'timestep too small' on the stage's dark line or on IIN in three of twelve runs (slow_cold at 0.3 uA, tt at 0.5 uA and one more), late in the counted window, and a 1 Tohm shunt on every node did not cure it.
 
