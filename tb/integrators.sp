@@ -12,8 +12,8 @@ vrst0 rst0 0 0
 
 * CHAIN A
 iref_a vref iref_a 1u
-xdac_a vdd 0 iref_a nref_a na1 na2 vdd 0 vdd vdd ib_dac_a dac
-xbias_a vdd 0 nref_a vdd ib1_a ib2_a sa2 ibs_a ibm_a ib_dac_a bias
+xdac_a vdd 0 iref_a line_a line_a servo_a servo_a na1 na2 vdd 0 vdd vdd ib_dac_a ib_servo_a half_a dac
+xbias_a vdd 0 line_a vdd ib1_a ib2_a sa2 half_a ibs_a ibm_a ib_dac_a line_a ib_servo_a bias
 vns_a ibs_a 0 0.58
 vnm_a ibm_a 0 0.58
 vna1 na1 0 0.55
@@ -31,8 +31,8 @@ iaca 0 sa1 dc 0 ac 1
 
 * CHAIN B
 iref_b vref iref_b 1u
-xdac_b vdd 0 iref_b nref_b nb1 nb2 vdd 0 vdd vdd ib_dac_b dac
-xbias_b vdd 0 nref_b vdd ib1_b ib2_b sb2 ibs_b ibm_b ib_dac_b bias
+xdac_b vdd 0 iref_b line_b line_b servo_b servo_b nb1 nb2 vdd 0 vdd vdd ib_dac_b ib_servo_b half_b dac
+xbias_b vdd 0 line_b vdd ib1_b ib2_b sb2 half_b ibs_b ibm_b ib_dac_b line_b ib_servo_b bias
 vns_b ibs_b 0 0.58
 vnm_b ibm_b 0 0.58
 vnb1 nb1 0 0.55

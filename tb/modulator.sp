@@ -52,6 +52,8 @@ xiv1 vivdd 0 force o1 0 b1 integrator1
 xiv2 vivdd 0 force o2 r2 0 b2 integrator2
 
 .control
+* Twelve digits, because the 2 ns breakpoints give steps that six digits cannot tell apart.
+set numdgt=12
 dc vforce 0 $&supply 5m
 wrdata mod_iv1.txt -i(vo1)
 wrdata mod_iv2.txt -i(vo2)
