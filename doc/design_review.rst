@@ -115,8 +115,12 @@ The first cut was read as netlists and waveforms, with short single-bench runs o
 proposed changes of architecture (an integrator without its diode and copy, and a DAC reference
 whose pin is the dominant pole) were then read by one reviewer with only the specification and
 the plan, who worked the cases by hand and checked the DAC's main loop and the integrator's
-output headroom with scratch simulations of ideal-biased devices. Cases marked open are in
-``signoff/pending``.
+output headroom with scratch simulations of ideal-biased devices. The DAC's second cut, now in
+the cells, was read again by one reviewer with only the specification, the plan and the new
+netlists and benches, who ran ten single-corner simulations on a copy (operating point, IREF
+steps with 10 pF, start-up with a late IREF and from forced states, switching with bit patterns)
+and found no serious fault. Cases 27 and 28 are that review's findings. Cases marked open are in
+``signoff/pending`` or stated there.
 
 .. list-table::
    :header-rows: 1
@@ -218,9 +222,29 @@ output headroom with scratch simulations of ideal-biased devices. Cases marked o
      - Open, with the integrator rework.
      - ``make crossings``.
    * - 26
-     - DAC second cut: the servo's offset with a 4u/4u PMOS pair and loads of similar area is
-       about 1.6 mV sigma, 0.2 % of full scale (by hand); the reset replicas and the line
-       follower take power to 38.6 uW against the 35 uW design budget.
+     - DAC second cut (pin as the dominant pole, follower-driven line, servo on the reference
+       cascode): the servo's offset with small devices and the follower's power. Read on the
+       cut now in the cells: systematic offset below 0.3 mV with 10u/10u inputs and 3 x 3
+       loads, about 0.6 mV sigma by hand (0.24 % of out1 at 3 sigma), and 16.1 uW at tt
+       against 13.0 uW for the first cut.
      - low
-     - Larger servo devices; a 1 uA follower bias.
+     - Sizes as stated. Power stays inside the 35 uW design budget.
      - ``gain`` with 40 samples; ``supply_power``.
+   * - 27
+     - DAC second cut, start-up: the start-up device lifts the servo's output only once the
+       line is above its final level, so until then the reference cascode is off and the pin
+       charges at 1 uA. With IREF applied 40 us after the supply at slow_cold and 10 pF on the
+       pin, out1 peaked at 3.7 times its final current and took 24.3 us to settle within 1 %.
+       In the startup bench's own case every branch bias reaches +166 % at 18 us, hidden while
+       RST is high.
+     - minor
+     - Open. Start-up device gated from the pin, or the datasheet requires IREF 25 us before
+       RST is released.
+     - ``startup`` with a late-IREF case and the peak of each current printed (not built).
+   * - 28
+     - Startup bench: ``settle_us`` cannot read below the 31.25 us RST hold, because out1, out2
+       and ID2/2 are dumped during RST. The currents that RST does not move settle at 18.8 us
+       (1 pF) and 24.3 us (10 pF) at slow_cold, so the margin to release (6.9 us) is not shown.
+     - minor
+     - Open. A second figure for the settling before release. The locked row stays as it is.
+     - ``startup``.

@@ -63,7 +63,7 @@ make test         # measurement and post-processing tests (pytest)
 | IIN | analog | photodiode cathode; Iin flows out of the pin into the photodiode, anode at VSS |
 | IREF | analog | 1 uA flows into the pin, which sits at 0.35 to 0.62 V over the corners; the source may add 1 to 10 pF to the pin |
 | CLK | input | 512 kHz; the comparator decides on the rising edge |
-| RST | input | active high; clamps both states, dumps the input and DAC currents, clears the latches |
+| RST | input | active high; clamps both states, dumps the input and DAC currents, clears the latches; hold it for at least 31 us after VDD and IREF have settled, as the benches do |
 | DOUT | output | one-bit stream, changes just after the falling edge of CLK, read on the rising edge |
 
 ## Blocks

@@ -60,14 +60,18 @@ The DAC and the bias tree are built from 10u/10u units. The IREF pin is the drai
 
 ## Solver stops at the clock edges
 
-- **'Timestep too small' naming iin or iref, 3 runs in 12.** In runs that saved every node, the named node and the input path were static to 10 uV over the last 20 us. ngspice names the last node that failed its Newton test in node order, and iin is the deck's second node. Every stop lay 17 to 19 ns after a rising clock edge (the comparator regenerating) or 0.5 ns after a falling edge (the retiming latch switching), with the step near 4 ns. Fix: the step-control source has breakpoints every 2 ns from 4 to 60 ns after each rising edge and through the first 20 ns after each falling edge. The three stopped runs of the input path's second cut (tt 0.3 uA, fast_hot 0.5 uA, slow_cold 0.9 uA) and the DAC's stopped run (fast_hot 0.3 uA) then finished, with the maximum step left at 200 ns.
+- **'Timestep too small' naming iin or iref, 3 runs in 12.** In runs that saved every node, the named node and the input path were static to 10 uV over the last 20 us. ngspice names the last node that failed its Newton test in node order, and iin is the deck's second node. Every stop lay 17 to 19 ns after a rising clock edge (the comparator regenerating) or 0.6 ns after a falling edge (the retiming latch switching), where the solver arrived with steps of 190 to 200 ns because the slow bias lines let it cross the quiet half of each period in a few steps. Fix: the step-control source has breakpoints every 2 ns from 4 to 60 ns after each rising edge and through the first 20 ns after each falling edge. The three stopped runs of the input path's second cut (tt 0.3 uA, fast_hot 0.5 uA, slow_cold 0.9 uA) and the DAC's stopped run (fast_hot 0.3 uA) then finished, with the maximum step left at 200 ns. A cap of 20 ns on the step also let two of those runs pass; its run time was not compared.
+- **Waveform time stamps repeated.** With 2 ns breakpoints the solver takes steps that six printed digits cannot tell apart, and the post refused a time scale that did not increase (slow_cold, 0.5 uA). Fix: the modulator deck writes twelve digits (`numdgt`).
 
 ## Second cuts not yet in the cells
 
-Two second cuts were built and run on their own, and neither is in this revision because neither has run in the modulator at every corner.
+Two second cuts were built and run on their own, and neither is in this revision.
 
 - **Integrators without the diode and its copy.** Gate tunnelling costs 0.165 nS/um2 at ff 85 C (13 nS for a 1u/80u stack against gm = 1.36 uS), so every 10 um2 on a state node adds 0.12 % of leak at fast_hot, while a 0.3 % sigma of the diode-to-copy ratio needs about 95 um2 per device. The cut that drops the diode and the copy leaves the MIM array (six 75u x 66.6u units for C1, two for C2, each under MIM.g), one 7.2 um2 output stack and the clamp on each state node. Integrator1's output is a regulated cascode (0.2 to 0.8 nS over corners against 9 to 20 nS for a plain 8u/4u cascode at 0.4 uA), and the reset current comes from a second replica at seven times the branch bias that is always on, so the replica line is never switched at release. Its bench operating point failed at slow_cold with the comparators as loads.
-- **Input path from in-range units with one dark line.** The mirror pair becomes 3 x 3 units of 10u/10u a side (the 4 x 4 pair drew 7 nA of gate current at 0.9 uA at fast_hot, the 3 x 3 pair 3.9 nA), the dark bias falls to 25 nA, and one dark line sets both the dark sink and the cancel sink, which cut the offset at the first summing node from 1.9 nA to 0.48 nA sigma (40 samples, slow_cold). Its block rows were met at every corner: phase margin 68 to 87 degrees, common-gate headroom at least 174 mV, noise 65 to 71 pA (worst at 0.9 uA), full-scale gain error -1.17 to +0.88 % (3 sigma of 40 samples, slow_cold). In a whole sign-off run, though, the modulator stopped with 'timestep too small' on the stage's dark line or on IIN in three of twelve runs (slow_cold at 0.3 uA, tt at 0.5 uA and one more), late in the counted window, and a 1 Tohm shunt on every node did not cure it.
+- **Input path from in-range units with one dark line.** The mirror pair becomes three stacks of three 10u/10u units a side (the 4 x 4 pair drew 7 nA of gate current at 0.9 uA at fast_hot, the 3 x 3 pair 3.9 nA), the dark bias falls to 25 nA, and one dark line sets both the dark sink and the cancel sink, which cut the offset at the first summing node from 1.9 nA to 0.48 nA sigma (40 samples, slow_cold). Its block rows were met at every corner: phase margin 68 to 87 degrees, common-gate headroom at least 174 mV, noise 65 to 71 pA (worst at 0.9 uA), full-scale gain error -1.17 to +0.88 % (3 sigma of 40 samples, slow_cold). It was built a second time from these figures, and two more faults came out of the modulator runs, with the first-cut DAC and integrators:
+  - **Input stage dead for 90 to 120 us after power-up.** The booster load slews the booster output at 25 nA into the compensation capacitor, about 6 mV/us, and the output needs 0.37 to 0.55 V, so the common-gate device stays off and IIN is pulled below VSS. At slow_cold IIN reached its level after the counted window had opened. Fix: the compensation capacitors return to VDD, so the booster output rises with the supply and is pulled down to its level from about 2 us. VDD is small-signal ground, so the loop gain and noise do not change.
+  - **First integrator's bias use 1.016 at slow_cold, 0.9 uA** (limit 1.0), against 0.79 to 0.85 with the first-cut input path. Not traced. This cut stays out of the cells until it is.
+
 
 ## Crossings
 
@@ -80,3 +84,5 @@ A scratch cell (two 10u/10u NMOS units with a drawn gate contact and a ptap, wri
 - The kit's nmos PCell (10u/10u) draws no gate contact. Its poly runs 0.18 um past the active area on both ends, and the source and drain Metal1 strips lie 0.07 um inside each edge, so the gate contact row and its Metal1 are drawn by the script.
 - The cmim PCell draws the MIM plate, a Metal5 bottom plate 0.6 um larger and a TopMetal1 top plate 0.55 um inside. The via_stack PCell (Metal1 to TopMetal1) is 1.64 um square, and TopMetal1 wires must be at least 1.64 um wide (TM1.a).
 - Port labels as text on Metal1's text layer (8/25) are read by the LVS.
+- A second scratch cell, a row of six 10u/10u PMOS units (dummy, A, B, B, A, dummy) with drawn gate contacts, Metal2 buses across the row and Metal3 links, passed DRC and LVS after two fixes. The latch-up rule LU.a wants every P+ active inside the NWell within 20 um of an NWell tie, so an ntap strip runs along the whole row. Via pads alone break the Metal2 minimum area (M2.d, 0.144 um2), so each Metal2 and Metal3 pad is 0.31 x 0.48 um.
+- The PMOS gate contact row sits on a GatPoly extension 0.74 um beyond the active area, with contacts on a 0.36 um pitch and a 0.32 um Metal1 strip over them, which leaves room for a Via1.
