@@ -15,30 +15,32 @@ Here b is the latched decision (1 steers the DAC's first output into s1), ID2 = 
 
 ## Results
 
-Schematic figures of the first-cut transistors, from `build/signoff/cobcurrentsigma/spec/table.md` of a whole `signoff run signoff/cobcurrentsigma.toml`, run by `.ci/run` on a clean clone of this revision (verdict SIGNOFF OPEN). No layout is drawn yet, so no row is on an extracted netlist. Open rows stand in `signoff/pending` with their reasons. The margin is the worst figure's distance from its limit.
+Schematic figures, from `build/signoff/cobcurrentsigma/spec/table.md` of a whole `signoff run signoff/cobcurrentsigma.toml`, run by `.ci/run` with an empty HOME on a clean clone of commit 7904a19 (verdict SIGNOFF OPEN). The commits after it change only documents and one pending row of the project's own. The DAC and the bias tree are their second cut, built from in-range units; the input path and the integrators are the first cut. No layout is drawn yet, so no row is on an extracted netlist. Open rows stand in `signoff/pending` with their reasons. The margin is the worst figure's distance from its limit.
 
 | Row | Limit | Worst | Where | Margin | Status |
 |---|---|---|---|---|---|
 | Ones-density error at 0.3 uA, 128 cycles after 32, typical | at most 0.015 | 0.0031 | tt | 0.0119 | met on the schematic |
-| Ones-density error at 0.3 uA, every corner | at most 0.025 | 0.0109 | fast_hot | 0.0141 | met on the schematic |
-| First integrator's peak state current over its bias, 0.1 to 0.9 uA | at most 1 | 0.849 | slow_cold, 0.9 uA | 0.151 | met on the schematic |
-| Second integrator's peak state current over its bias, 0.1 to 0.9 uA | at most 1 | 0.632 | slow_cold, 0.1 uA | 0.368 | met on the schematic |
+| Ones-density error at 0.3 uA, every corner | at most 0.025 | 0.0109 | slow_cold | 0.0141 | met on the schematic |
+| First integrator's peak state current over its bias, 0.1 to 0.9 uA | at most 1 | 0.805 | slow_cold, 0.9 uA | 0.195 | met on the schematic |
+| Second integrator's peak state current over its bias, 0.1 to 0.9 uA | at most 1 | 0.538 | slow_cold, 0.9 uA | 0.462 | met on the schematic |
 | Input stage's loop phase margin, 2 pF photodiode | at least 45 deg | 62.3 deg | fast_hot | 17.3 deg | met on the schematic |
-| Phase margin of the other feedback amplifiers (DAC reference servo) | at least 45 deg | | | | open: no bench yet |
-| Start-up of the DAC outputs and branch biases | at most 50 us | | | | open: no bench yet |
-| DC current gain of the first integrator | at least 40 dB | 40.4 dB | fast_hot | 0.4 dB | met on the schematic |
-| DC current gain of the second integrator | at least 40 dB | 38.6 dB | fast_hot | -1.4 dB | missed on the schematic |
-| Input-referred noise, 10 Hz to 1 kHz (.noise estimate) | at most 150 pA | 69.0 pA | slow_cold | 81 pA | met on the schematic |
-| Full-scale gain error, 3 sigma of 40 samples | within +-3 % | 0.96 % | slow_cold | 2.04 % | met on the schematic |
-| Supply power at 0.1, 0.5 and 0.9 uA | at most 90 uW | 13.0 uW | tt, 0.9 uA | 77 uW | met on the schematic |
+| Phase margin of the DAC's feedback loops, IREF pin 1 and 10 pF | at least 45 deg | 69.0 deg | fast_hot | 24.0 deg | met on the schematic |
+| Start-up of the DAC outputs and branch biases, ramps of 1 us and 1 ms | at most 50 us | 35.6 us | fast_hot | 14.4 us | met on the schematic (includes the 31.25 us RST hold) |
+| DC current gain of the first integrator | at least 40 dB | 40.8 dB | fast_hot | 0.8 dB | met on the schematic |
+| DC current gain of the second integrator | at least 40 dB | 38.9 dB | fast_hot | -1.1 dB | missed on the schematic |
+| Input-referred noise, 10 Hz to 1 kHz (.noise estimate) | at most 150 pA | 65.0 pA | slow_cold | 85 pA | met on the schematic |
+| Full-scale gain error, 3 sigma of 40 samples | within +-3 % | 1.08 % | slow_cold | 1.92 % | met on the schematic |
+| Supply power at 0.1, 0.5 and 0.9 uA | at most 90 uW | 17.2 uW | tt, 0.9 uA | 72.8 uW | met on the schematic |
 | Peak SNDR in a 1 kHz band, model | at least 56 dB | | | | open: no model yet |
 | Model against transistors, ones-density at 0.3 uA | at most 0.015 | | | | open: no model yet |
 | Common-gate headroom of the input stage (project row) | at least 50 mV | 86.8 mV | slow_cold | 36.8 mV | met on the schematic |
 | Peak SNDR, stretch | at least 62 dB | | | | not measured |
-| First integrator's DC gain, stretch | at least 50 dB | 40.4 dB | fast_hot | -9.6 dB | missed (printed only) |
-| Second integrator's DC gain, stretch | at least 50 dB | 38.6 dB | fast_hot | -11.4 dB | missed (printed only) |
+| First integrator's DC gain, stretch | at least 50 dB | 40.8 dB | fast_hot | -9.2 dB | missed (printed only) |
+| Second integrator's DC gain, stretch | at least 50 dB | 38.9 dB | fast_hot | -11.1 dB | missed (printed only) |
 
-The whole `.ci/run` took 815 s for the sign-off on 8 cores and 88 min 37 s of CPU in all (user time of every child, as CI prints it). The twelve modulator runs make most of it.
+The modulator bench also prints each replica line's largest move through RST release. On the first-cut integrators it is far outside the plan's 10 mV (for example -592 and -365 mV at fast_hot, 0.3 uA, from a single-bench run), and that row comes with the integrators that hold it.
+
+The whole `.ci/run` took 1456 s for the sign-off on 8 cores, while other simulations shared the machine, and 112 min 11 s of CPU in all (user time of every child, as CI prints it). The twelve modulator runs, of 4.5 to 5.3 minutes each, make most of it.
 
 ## Sign-off
 
