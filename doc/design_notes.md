@@ -69,6 +69,7 @@ These second cuts were built and run on their own, and none is in this revision.
 
 - **Integrators without the diode and its copy.** Gate tunnelling costs 0.165 nS/um2 at ff 85 C (13 nS for a 1u/80u stack against gm = 1.36 uS), so every 10 um2 on a state node adds 0.12 % of leak at fast_hot, while a 0.3 % sigma of the diode-to-copy ratio needs about 95 um2 per device. The cut that drops the diode and the copy leaves the MIM array (six 75u x 66.6u units for C1, two for C2, each under MIM.g), one 7.2 um2 output stack and the clamp on each state node. Integrator1's output is a regulated cascode (0.2 to 0.8 nS over corners against 9 to 20 nS for a plain 8u/4u cascode at 0.4 uA), and the reset current comes from a second replica at seven times the branch bias that is always on, so the replica line is never switched at release. Its bench operating point failed at slow_cold with the comparators as loads.
 - **Cascoded Figure 5 with the return input held on the state node.** Cascoding the state diode, the feedback copy and the output from the replica line puts their drains on one DC level, but the diode's cascode drain (the state node) moves +1 V/V while the copy's (the return's diode-connected input) moves about -0.45 V/V, and near the knee that gave leaks from -1.1 to +2.5 %. In the next cut an amplifier drives the PMOS return's gate line so that the return's input sits on the state node, integrator1's output cascode is regulated, the state devices are 0.2u/16u columns (9.6 um2 of gate on the node, about 0.022 % of leak per um2 at fast_hot), and the reset replica is always on. On a rewritten integrators bench (each state at the loop's mean for D = 0.1, 0.5 and 0.9, every real driver on the node) it read a worst of 54.6 dB (integrator1) and 56.9 dB (integrator2) at tt and 45.8 and 49.0 dB at fast_hot. The bench's mean-point search failed at slow_cold and at ss, -40 C, 1.32 V, and the modulator at fast_hot, 0.9 uA, stopped with 'timestep too small' on a deck without the 2 ns breakpoints. The two amplifiers are feedback amplifiers that the loops bench must then cover, and the change needs the architecture review before it replaces the first cut.
+  - **Leak and offset under mismatch, not solved.** 36 samples at tt of that cut gave integrator1 a smallest leak over D of -0.30 % mean and 1.66 % sigma (21 negative), integrator2 +0.42 % and 1.68 %, and 9.4 nA sigma of offset at the first summing node (0.0094 of density). The 0.2u-wide state columns carry about 3 % of current mismatch between diode and return, and more gate area raises the fast_hot leak in proportion (0.022 % per um2). Swapping the diode and the copy from cycle to cycle, an architecture change, is the one way seen to a positive leak at 3 sigma. The cut also took a modulator run at tt to 17 min against the 5 min budget.
 - **Input path from in-range units with one dark line.** The mirror pair becomes three stacks of three 10u/10u units a side (the 4 x 4 pair drew 7 nA of gate current at 0.9 uA at fast_hot, the 3 x 3 pair 3.9 nA), the dark bias falls to 25 nA, and one dark line sets both the dark sink and the cancel sink, which cut the offset at the first summing node from 1.9 nA to 0.48 nA sigma (40 samples, slow_cold). Its block rows were met at every corner: phase margin 68 to 87 degrees, common-gate headroom at least 174 mV, noise 65 to 71 pA (worst at 0.9 uA), full-scale gain error -1.17 to +0.88 % (3 sigma of 40 samples, slow_cold). It was built a second time from these figures, and two more faults came out of the modulator runs, with the first-cut DAC and integrators:
   - **Input stage dead for 90 to 120 us after power-up.** The booster load slews the booster output at 25 nA into the compensation capacitor, about 6 mV/us, and the output needs 0.37 to 0.55 V, so the common-gate device stays off and IIN is pulled below VSS. At slow_cold IIN reached its level after the counted window had opened. Fix: the compensation capacitors return to VDD, so the booster output rises with the supply and is pulled down to its level from about 2 us. VDD is small-signal ground, so the loop gain and noise do not change.
   - **First integrator's bias use 1.016 at slow_cold, 0.9 uA** (limit 1.0), against 0.79 to 0.85 with the first-cut input path. The peak comes three cycles after RST release, and later in the run the ratio stays near 0.78. Not traced. This cut stays out of the cells until it is.
