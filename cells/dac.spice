@@ -5,10 +5,9 @@
 * Every current device is built from 10u/10u units on the line, four in series for
 * 0.25 uA. The reference and out1 hold four such stacks each, out2 one, and the half
 * stack for ID2/2 eight units in series. The 44 units and four dummies fill a 6 x 8
-* grid inside a ring of dummies. Each group takes
-* cells in pairs placed symmetrically about the centre (reference and out1 interleaved
-* as a checkerboard, out2 and the half stack on the two middle rows), so every group
-* has its centroid at the centre of the array.
+* grid inside a ring of dummies. Each group takes cells in pairs placed symmetrically
+* about the centre (reference and out1 interleaved as a checkerboard, out2 and the half
+* stack on the two middle rows), so every group has its centroid at the centre.
 
 * REFERENCE
 * The pin carries the loop's dominant pole. A follower from the pin drives the line and

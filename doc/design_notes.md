@@ -61,6 +61,7 @@ The DAC and the bias tree are built from 10u/10u units. The IREF pin is the drai
 ## Solver stops at the clock edges
 
 - **'Timestep too small' naming iin or iref, 3 runs in 12.** In runs that saved every node, the named node and the input path were static to 10 uV over the last 20 us. ngspice names the last node that failed its Newton test in node order, and iin is the deck's second node. Every stop lay 17 to 19 ns after a rising clock edge (the comparator regenerating) or 0.6 ns after a falling edge (the retiming latch switching), where the solver arrived with steps of 190 to 200 ns because the slow bias lines let it cross the quiet half of each period in a few steps. Fix: the step-control source has breakpoints every 2 ns from 4 to 60 ns after each rising edge and through the first 20 ns after each falling edge. The three stopped runs of the input path's second cut (tt 0.3 uA, fast_hot 0.5 uA, slow_cold 0.9 uA) and the DAC's stopped run (fast_hot 0.3 uA) then finished, with the maximum step left at 200 ns. A cap of 20 ns on the step also let two of those runs pass; its run time was not compared.
+- **Integrators bench gave no value in CI after the DAC's second cut landed.** Its deck still instantiated the DAC and the bias tree with the first cut's ports ('Too few parameters for subcircuit type "dac"'). The gain, noise and integrators decks and the top cell each repeat the two port lines, and only the first two had been updated. Fix: the integrators deck joins the new ports as the top cell does. The repetition stays, so a port change must be carried into every deck that instantiates the DAC or the bias tree.
 - **Waveform time stamps repeated.** With 2 ns breakpoints the solver takes steps that six printed digits cannot tell apart, and the post refused a time scale that did not increase (slow_cold, 0.5 uA). Fix: the modulator deck writes twelve digits (`numdgt`).
 
 ## Second cuts not yet in the cells
