@@ -15,7 +15,7 @@ Here b is the latched decision (1 steers the DAC's first output into s1), ID2 = 
 
 ## Results
 
-Schematic figures, from `build/signoff/cobcurrentsigma/spec/table.md` of a whole `signoff run signoff/cobcurrentsigma.toml`, run by `.ci/run` with an empty HOME on a clean clone of commit 7904a19 (verdict SIGNOFF OPEN). The commits after it change only documents and one pending row of the project's own. The DAC and the bias tree are their second cut, built from in-range units; the input path and the integrators are the first cut. No layout is drawn yet, so no row is on an extracted netlist. Open rows stand in `signoff/pending` with their reasons. The margin is the worst figure's distance from its limit.
+Schematic figures, from `build/signoff/cobcurrentsigma/spec/table.md` of a whole `signoff run signoff/cobcurrentsigma.toml`, run by `.ci/run` with an empty HOME on a clean clone of commit dc59150 (verdict SIGNOFF OPEN). The DAC and the bias tree are their second cut, built from in-range units; the input path and the integrators are the first cut. No layout is drawn yet, so no row is on an extracted netlist. Open rows stand in `signoff/pending` with their reasons. The margin is the worst figure's distance from its limit.
 
 | Row | Limit | Worst | Where | Margin | Status |
 |---|---|---|---|---|---|
@@ -40,7 +40,7 @@ Schematic figures, from `build/signoff/cobcurrentsigma/spec/table.md` of a whole
 
 The modulator bench also prints each replica line's largest move through RST release. On the first-cut integrators it is far outside the plan's 10 mV (for example -592 and -365 mV at fast_hot, 0.3 uA, from a single-bench run), and that row comes with the integrators that hold it.
 
-The whole `.ci/run` took 1456 s for the sign-off on 8 cores, while other simulations shared the machine, and 112 min 11 s of CPU in all (user time of every child, as CI prints it). The twelve modulator runs, of 4.5 to 5.3 minutes each, make most of it.
+The whole `.ci/run` took 855 s for the sign-off on 8 cores and 99 min 41 s of CPU in all (user time of every child, as CI prints it). The twelve modulator runs, of 4.5 to 5.3 minutes each, make most of it.
 
 ## Sign-off
 
