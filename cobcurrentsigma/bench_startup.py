@@ -7,6 +7,8 @@ import numpy as np
 from cobcurrentsigma import measure
 
 CURRENTS = ("out1", "out2", "sum2", "half", "int1", "int2", "stage", "mirror", "level", "tail", "buffer")
+# Currents that RST does not dump, whose settling shows the margin before release
+UNSWITCHED = ("int1", "int2", "stage", "mirror", "level", "tail", "buffer")
 CASES = (("1u", 1e-6), ("1m", 1e-3))
 CAPACITANCES = ("1p", "10p")
 TOLERANCE = 0.01
@@ -55,6 +57,8 @@ def figures(folder):
                 settle = 1e6 * settle_time(time, current, final)
                 result[f"settle_{case}_us"] = max(result.get(f"settle_{case}_us", 0.0), settle)
                 result[f"settle_{name}_us"] = max(result.get(f"settle_{name}_us", 0.0), settle)
+                if name in UNSWITCHED:
+                    result["settle_unswitched_us"] = max(result.get("settle_unswitched_us", 0.0), settle)
     result["settle_us"] = max(result[f"settle_{ramp}_{capacitance}_us"]
                               for ramp, _ in CASES for capacitance in CAPACITANCES)
     return result

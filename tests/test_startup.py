@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from cobcurrentsigma import measure
-from cobcurrentsigma.bench_startup import CASES, CAPACITANCES, CURRENTS, figures, settle_time
+from cobcurrentsigma.bench_startup import CASES, CAPACITANCES, CURRENTS, UNSWITCHED, figures, settle_time
 
 TAU = 2e-6
 
@@ -63,6 +63,18 @@ def test_figures_take_the_slowest_either_order(tmp_path):
     second = figures(tmp_path)
     assert second["settle_us"] == pytest.approx(first["settle_us"])
     assert second[f"settle_{CURRENTS[-4]}_us"] == second["settle_us"]
+
+
+def test_unswitched_figure_leaves_out_dumped_currents(tmp_path):
+    # out1 (dumped during RST) is the slowest; the figure must take the slowest other one.
+    taus = [TAU] * len(CURRENTS)
+    taus[CURRENTS.index("out1")] = 4 * TAU
+    taus[CURRENTS.index("mirror")] = 2 * TAU
+    write_case(tmp_path, taus)
+    values = figures(tmp_path)
+    assert values["settle_us"] == pytest.approx(4e6 * TAU * np.log(100), rel=0.01)
+    assert values["settle_unswitched_us"] == pytest.approx(2e6 * TAU * np.log(100), rel=0.01)
+    assert "out1" not in UNSWITCHED and "mirror" in UNSWITCHED
 
 
 def test_missing_or_garbled_input_fails(tmp_path):
