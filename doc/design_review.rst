@@ -137,9 +137,11 @@ and found no serious fault. Cases 27 and 28 are that review's findings. Cases ma
        gain raises the margin but slows start-up, since the line and the pin are both slow
        poles.
      - serious
-     - Open. A second cut (pin as dominant pole, follower on the line, servo on the reference
-       cascode) reads 54 degrees at 1 pF and 65 at 10 pF at tt and fast_hot, but does not yet
-       run at slow_cold or in the modulator.
+     - Fixed. The pin is the dominant pole (10.8 pF of MIM on the reference cascode's drain),
+       a follower from the pin drives the line, and the servo works on the reference cascode.
+       The smallest margin over both loops and 1 and 10 pF on the pin is 69.0 degrees
+       (fast_hot), and start-up settles in 35.6 us, on the schematic in the whole sign-off run
+       of commit dc59150.
      - ``feedback_loop_phase_margin`` and ``bias_startup`` rows.
    * - 15
      - Integrator leak under mismatch: 40 samples at fast_hot give sigma 1.25 % (integrator1)
