@@ -7,8 +7,9 @@ import numpy as np
 from cobcurrentsigma import measure
 
 CURRENTS = ("out1", "out2", "sum2", "half", "int1", "int2", "stage", "mirror", "level", "tail", "buffer")
-# Currents that RST does not dump, whose settling shows the margin before release
-UNSWITCHED = ("int1", "int2", "stage", "mirror", "level", "tail", "buffer")
+# Currents that RST neither dumps nor loads, so their settling shows the margin before
+# release. The cascode level feeds the switch drivers, which RST moves.
+UNSWITCHED = ("int1", "int2", "stage", "mirror", "tail", "buffer")
 CASES = (("1u", 1e-6), ("1m", 1e-3))
 CAPACITANCES = ("1p", "10p")
 TOLERANCE = 0.01
