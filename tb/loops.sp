@@ -38,8 +38,8 @@ vmirror mirror 0 0.5
 op
 let pin = v(iref)
 let gate = v(line)
-let drain = v(xdac.rdrain)
-let cell = v(xdac.x1)
+let drain = v(xdac.reference_drain)
+let cell = v(xdac.cell1_units)
 let gate_cascode = v(cascode)
 let out1_ua = -1e6*i(vout1)
 let supply_ua = -1e6*i(vdd)
