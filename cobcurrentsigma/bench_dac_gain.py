@@ -25,7 +25,7 @@ def figures(folder):
     errors = {}
     for output, scale in SCALES.items():
         reference, current, line = measure.read_values(
-            os.path.join(folder, f"dac_gain_{output}.txt"), ["reference", output, "line"])
+            os.path.join(folder, f"dac_gain_{output}.txt"), ["reference", output, "level"])
         # A failed operating point falls back to a transient one with every current near zero.
         if not 0.05 < line < 0.8:
             raise measure.MeasureError(f"{output}: line at {line:.3f} V, no operating point")

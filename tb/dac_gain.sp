@@ -2,11 +2,15 @@ dac_gain: full-scale gain of the DAC's two outputs against IREF, outputs at the 
 * The follower and the servo output are joined to the line and the cascode gate as the top
 * cell joins them. The switch level, the servo tail and the follower's sink are bench
 * sources at the bias tree's currents.
-.option method=gear reltol=1e-4 itl1=1000 itl6=200
+* A shunt of 1 Tohm on every node lets the operating point converge with b low, which
+* failed in half the mismatch samples at slow_cold. It moves IREF by under 1 ppm.
+.option method=gear reltol=1e-4 itl1=1000 itl6=200 rshunt=1e12
 .csparam supply={vdd}
 vdd vdd 0 {vdd}
-vref vref 0 {vdd}
-iref vref pin 1u
+* IREF comes from a PMOS mirror, so its compliance ends near VDD as on a board.
+iset set 0 1u
+xsource1 set set vdd vdd sg13_lv_pmos w=10u l=10u
+xsource2 pin set vdd vdd sg13_lv_pmos w=10u l=10u
 vsense pin iref 0
 ilevel vdd level 0.5u
 itail vdd tail 0.5u
@@ -24,15 +28,15 @@ xdac vdd 0 iref line line servo servo out1 out2 vdd b bn rst level tail half dac
 op
 let reference = i(vsense)
 let out1 = -i(vout1)
-let line = v(line)
-print reference out1 line > dac_gain_out1.txt
+let level = v(line)
+print reference out1 level > dac_gain_out1.txt
 
 alter vb dc = 0
 alter vbn dc = $&supply
 op
 let reference = i(vsense)
 let out2 = -i(vout2)
-let line = v(line)
-print reference out2 line > dac_gain_out2.txt
+let level = v(line)
+print reference out2 level > dac_gain_out2.txt
 .endc
 .end
