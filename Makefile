@@ -1,8 +1,9 @@
 CONFIG := signoff/cobcurrentsigma.toml
 PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: setup modulator test signoff benches crossings clean
+.PHONY: setup modulator test signoff benches crossings gds layout-image clean
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
@@ -14,7 +15,17 @@ modulator: setup
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# Drawn cells from their klayout.db scripts. signoff builds nothing, so they come before any run.
+gds: build/gds/dac.gds
+
+build/gds/%.gds: layout/%.py cells/%.spice
+	$(KLAYOUT) -r $<
+
+# doc/dac_layout.png is generated from the GDS by layout/render.py.
+layout-image: build/gds/dac.gds
+	$(KLAYOUT) -r layout/render.py
+
+signoff: gds
 	signoff run $(CONFIG)
 
 benches:
