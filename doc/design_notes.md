@@ -90,3 +90,10 @@ A scratch cell (two 10u/10u NMOS units with a drawn gate contact and a ptap, wri
 - Port labels as text on Metal1's text layer (8/25) are read by the LVS.
 - A second scratch cell, a row of six 10u/10u PMOS units (dummy, A, B, B, A, dummy) with drawn gate contacts, Metal2 buses across the row and Metal3 links, passed DRC and LVS after two fixes. The latch-up rule LU.a wants every P+ active inside the NWell within 20 um of an NWell tie, so an ntap strip runs along the whole row. Via pads alone break the Metal2 minimum area (M2.d, 0.144 um2), so each Metal2 and Metal3 pad is 0.31 x 0.48 um.
 - The PMOS gate contact row sits on a GatPoly extension 0.74 um beyond the active area, with contacts on a 0.36 um pitch and a 0.32 um Metal1 strip over them, which leaves room for a Via1.
+
+## DAC layout
+
+The DAC is drawn by `layout/dac.py` (`make gds`). The 80 units of 10u/10u sit in ten columns and eight rows, the outer ring and four places in the two middle rows being dummies with every terminal on VSS. The reference and out1 share the other four rows as a checkerboard, each row holding one four-unit stack of each, and out2 and the half stack fill the middle rows. Every row of devices stands on its own tap strip, and each terminal takes a Metal2 stub up to its net's Metal3 track in the channel above the row. Nets met in more than one channel get a Metal4 column on the right, and the four MIM units stand beside the columns with TopMetal1 and Metal5 spurs. The first cut passed the kit's DRC and the LVS as drawn (151 devices, 16 ports), with 1,867 fF of extracted wiring and 50,671 um2 of cell.
+
+- **Gain bench lost its operating point in 20 of 40 samples at slow_cold (extracted).** The first deck took out1 at b high and then out2 from a second `op` with b low, and the second failed with 'timestep too small' on the IREF pin. Stepping b down in a DC sweep from the first solution failed near b = 0.3 V, where the drivers conduct from both sides and pull the switch level down. Fix: a shunt of 1 Tohm on every node (`rshunt`, under 1 ppm of IREF) left 1 of 40 failing, in the first `op`, and IREF from a PMOS mirror, whose compliance ends near VDD as a board's would, made all 40 converge.
+- **Picture without the capacitors.** With the kit's layer properties file in a batch `LayoutView` the MIM, Metal5 and TopMetal1 shapes were not drawn. Fix: `layout/render.py` sets its own short list of layers and colours.
