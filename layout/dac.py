@@ -1,5 +1,4 @@
 import os
-import re
 
 import klayout.db as db
 
@@ -84,8 +83,7 @@ def boxes(cell, name):
 def via(lower, x, y):
     """A cut from metal `lower` to the next, with a square pad on both."""
     half = WIRE / 2
-    cut = "Via1" if lower == 1 else f"Via{lower}"
-    box(cut, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    box(f"Via{lower}", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
     for metal in (METALS[lower - 1], METALS[lower]):
         box(metal, x - half, y - half, x + half, y + half)
 
@@ -94,7 +92,7 @@ def via(lower, x, y):
 # Every terminal sends a Metal2 stub up to its net's Metal3 track in the channel above its
 # row. A net met in more than one channel also has a Metal4 column on the right.
 stubs = []           # (row, net, x, y)
-rows = []            # (bottom of channel)
+rows = []            # bottom of each row's channel
 
 
 def mos(name, x, y, row):
@@ -130,7 +128,7 @@ def mos(name, x, y, row):
 
 
 def row(names, y, well=False):
-    """A row of devices on a tap strip, with its channel above. Returns the channel's bottom."""
+    """A row of devices on a tap strip, with its channel above. Returns the row's right end."""
     index = len(rows)
     x, top_y = 2.0, y
     for name in names:
@@ -217,9 +215,9 @@ cap_y = 2.0
 for name in CAPS:
     model, (plate, bottom), params = DEVICES[name]
     assert bottom == "VSS"
-    side = float(params["w"].rstrip("u"))
+    height = float(params["l"].rstrip("u"))
     place("cmim", {"w": params["w"], "l": params["l"]}, cap_x, cap_y)
-    spur = cap_y + side / 2
+    spur = cap_y + height / 2
     place("via_stack", {"b_layer": "Metal4", "t_layer": "TopMetal1", "vn_columns": 1, "vn_rows": 1},
           columns[plate], spur)
     box("TopMetal1", columns[plate], spur - 1.0, cap_x + 2.0, spur + 1.0)
@@ -229,7 +227,7 @@ for name in CAPS:
     for net, level in ((plate, spur), ("VSS", base)):
         low, high = reach[net]
         reach[net] = (min(low, level), max(high, level))
-    cap_y += side + 4.0
+    cap_y += height + 4.0
 
 for net, (low, high) in reach.items():
     x = columns[net]
