@@ -53,6 +53,7 @@ Both commands install the Python packages they need on a fresh machine. The kit 
 ```
 make modulator    # modulator at Iin = 0.3 uA, typical corner; prints its density error
 make test         # measurement and post-processing tests (pytest)
+make gds          # drawn cells into build/gds/, which every sign-off run needs first
 ```
 
 `make signoff` runs the whole sign-off, as `.ci/run` does, and `make benches` runs the block benches at tt. `make crossings` runs the block benches at the crossings of the supply, temperature and process ranges that the three sign-off corners leave out (ss at -40 C and 1.32 V, ff at 85 C and 1.08 V, tt at both temperatures at 1.08 V, and the passives against the transistors). It is not part of CI.
@@ -82,16 +83,23 @@ make test         # measurement and post-processing tests (pytest)
 | `bias` | mirror tree from a cascoded 16-unit copy of the DAC reference line, with cascoded NMOS sinks |
 | `cobcurrentsigma` | top cell with estimated wire loads; included by the benches, not listed as a cell |
 
+## Layout
+
+The DAC is the one drawn cell so far. `layout/dac.py` places the kit's PCells and every wire itself, with the 10u/10u units in a common-centroid array inside a ring of dummies. Its own configuration, `signoff/dac.toml`, runs the kit's DRC, LVS and Magic extraction and holds the cell to one row, the full-scale gain error of both outputs at slow_cold (3 sigma of 40 samples, within +-3 %). The models configuration simulates the extracted DAC in every bench. The integrators and the input mirror are still schematics.
+
+![DAC layout](doc/dac_layout.png)
+
 ## Files
 
 | Path | Contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit per block |
-| `tb/` | the sign-off benches (`modulator`, `integrators`, `noise`, `gain`, `input_loop`, `loops`, `startup`); `tb/blocks/` holds block benches with their own configurations |
+| `layout/` | klayout.db scripts of the drawn cells, and `render.py`, which generates `doc/dac_layout.png` (`make layout-image`) |
+| `tb/` | the sign-off benches (`modulator`, `integrators`, `noise`, `gain`, `input_loop`, `loops`, `startup`) and the DAC's own `dac_gain`; `tb/blocks/` holds block benches with their own configurations |
 | `crossings/` | the configuration of the crossing corners, outside the sign-off |
 | `cobcurrentsigma/` | measurement code that turns the benches' waveforms into figures |
 | `tests/` | tests of that code |
-| `signoff/` | the configuration, the copy of the locked limits and the pending list |
+| `signoff/` | the configurations (the whole IP and the drawn DAC), the copy of the locked limits and the pending list |
 | `doc/` | design review and design notes |
 
 The Python packages are numpy (2.0 or later, for `np.trapezoid`), scipy, matplotlib and pytest from PyPI.
