@@ -97,3 +97,16 @@ The DAC is drawn by `layout/dac.py` (`make gds`). The 80 units of 10u/10u sit in
 
 - **Gain bench lost its operating point in 20 of 40 samples at slow_cold (extracted).** The first deck took out1 at b high and then out2 from a second `op` with b low, and the second failed with 'timestep too small' on the IREF pin. Stepping b down in a DC sweep from the first solution failed near b = 0.3 V, where the drivers conduct from both sides and pull the switch level down. Fix: a shunt of 1 Tohm on every node (`rshunt`, under 1 ppm of IREF) left 1 of 40 failing, in the first `op`, and IREF from a PMOS mirror, whose compliance ends near VDD as a board's would, made all 40 converge.
 - **Picture without the capacitors.** With the kit's layer properties file in a batch `LayoutView` the MIM, Metal5 and TopMetal1 shapes were not drawn. Fix: `layout/render.py` sets its own short list of layers and colours.
+
+Figures of the DAC drawn and as a schematic, each from a single `signoff sim` run of one bench at the corner named. The extracted netlist numbers its devices differently, so its mismatch samples are other draws than the schematic's.
+
+| Figure | Run | Schematic | Extracted DAC |
+|---|---|---|---|
+| DAC gain error, worse output, 3 sigma of 40 samples | `signoff/dac.toml dac_gain`, slow_cold | 2.22 % | 2.51 % |
+| Full-scale gain error, 3 sigma of 40 samples | `gain --samples 40`, slow_cold | 1.14 % | 1.10 % |
+| Smallest phase margin of the DAC loops | `loops`, fast_hot | 69.0 deg | 67.8 deg |
+| Start-up of outputs and biases | `startup`, slow_cold | 31.6 us | 33.6 us |
+| Ones-density error at 0.3 uA | `modulator --at iin=0.3u`, tt | 0.0031 | 0.0047 |
+| CPU time of that modulator run | `/usr/bin/time -v`, tt | 447 s | 462 s |
+
+Out2 sets the DAC's own row, with a sigma of 0.76 % extracted against 0.33 % for out1, because its single stack has a quarter of out1's gate area.
