@@ -3,7 +3,7 @@
 
 * INPUT PATH
 xstage VDD VSS IIN cgdrain rgc rgc ib_stage input_stage
-xmirror VDD VSS cgdrain s1 VSS RST ib_mirror input_mirror
+xmirror VDD VSS cgdrain s1 VSS RST ib_mirror ib_stage input_mirror
 
 * LOOP FILTER
 xi1 VDD VSS s1 s2 RST ib_int1 integrator1

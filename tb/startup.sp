@@ -46,7 +46,7 @@ xcmpminus_a int2ref_a int2ref_a vdd vdd sg13_lv_pmos w=8u l=2u
 ipd_a iin_a 0 0
 cpd_a iin_a 0 2p
 xstage_a vdd 0 iin_a cg_a rgc_a rgc_a load_stage_a input_stage
-xmirror_a vdd 0 cg_a mirrorout_a 0 rst load_mirror_a input_mirror
+xmirror_a vdd 0 cg_a mirrorout_a 0 rst load_mirror_a load_stage_a input_mirror
 vmirrorout_a level1_a mirrorout_a 0
 
 * COPY B, b low
@@ -75,7 +75,7 @@ xcmpminus_b int2ref_b int2ref_b vdd vdd sg13_lv_pmos w=8u l=2u
 ipd_b iin_b 0 0
 cpd_b iin_b 0 2p
 xstage_b vdd 0 iin_b cg_b rgc_b rgc_b load_stage_b input_stage
-xmirror_b vdd 0 cg_b mirrorout_b 0 rst load_mirror_b input_mirror
+xmirror_b vdd 0 cg_b mirrorout_b 0 rst load_mirror_b load_stage_b input_mirror
 vmirrorout_b level1_b mirrorout_b 0
 
 .control

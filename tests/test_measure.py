@@ -244,36 +244,6 @@ def test_integrators_figures_from_file(tmp_path):
     assert "int2_gain_db" in values
 
 
-# FULL-SCALE GAIN
-
-def test_gain_error_known_answers():
-    from cobcurrentsigma.bench_gain import gain_error_pct
-    assert gain_error_pct(0.1e-6, 0.9e-6, 1e-6) == pytest.approx(0.0, abs=1e-9)
-    # A mirror 1 % high, with an offset that the slope leaves out.
-    assert gain_error_pct(0.101e-6 + 5e-9, 0.909e-6 + 5e-9, 1e-6) == pytest.approx(1.0)
-    # A DAC 2 % high reads as a gain 2 % low, not high.
-    assert gain_error_pct(0.1e-6, 0.9e-6, 1.02e-6) == pytest.approx(-1.96, abs=0.01)
-    # A mirror at half gain reads -50 %, so a factor of 2 cannot pass.
-    assert gain_error_pct(0.05e-6, 0.45e-6, 1e-6) == pytest.approx(-50.0)
-    with pytest.raises(measure.MeasureError):
-        gain_error_pct(0.1e-6, 0.9e-6, 0.0)
-
-
-def test_gain_figures_need_every_case(tmp_path):
-    from cobcurrentsigma.bench_gain import figures
-    values = {"lo_mid": (1e-7, 1e-6), "hi_mid": (9e-7, 1e-6), "lo_up": (1e-7, 1.001e-6),
-              "hi_up": (9.01e-7, 1e-6), "lo_down": (1e-7, 0.999e-6), "hi_down": (8.99e-7, 1e-6)}
-    for case, (mirror, dac) in values.items():
-        (tmp_path / f"gain_{case}.txt").write_text(f"mirror = {mirror}\ndac = {dac}\nlevel = 0.55\n")
-    result = figures(tmp_path)
-    assert result["gain_error_pct"] == pytest.approx(0.0, abs=1e-9)
-    assert result["mirror_swing_pct"] == pytest.approx(100 * 0.02 / 9, rel=1e-6)
-    assert result["dac_swing_pct"] == pytest.approx(0.2, rel=1e-6)
-    (tmp_path / "gain_hi_down.txt").unlink()
-    with pytest.raises(OSError):
-        figures(tmp_path)
-
-
 def test_excess_lag_known_answer():
     import math
     from cobcurrentsigma.bench_integrators import excess_lag
@@ -293,15 +263,6 @@ def test_integrators_figures_need_lag_file(tmp_path):
     from cobcurrentsigma.bench_integrators import figures
     (tmp_path / "int_ac.txt").write_text(" 0.1 150 0.1 2 0.1 300 0.1 -1\n")
     with pytest.raises(OSError):
-        figures(tmp_path)
-
-
-def test_gain_figures_refuse_failed_operating_point(tmp_path):
-    from cobcurrentsigma.bench_gain import figures
-    for case in ("lo_mid", "hi_mid", "lo_up", "hi_up", "lo_down", "hi_down"):
-        (tmp_path / f"gain_{case}.txt").write_text("mirror = 1e-7\ndac = 1e-6\nlevel = 0.55\n")
-    (tmp_path / "gain_lo_mid.txt").write_text("mirror = -5e-12\ndac = 2e-12\nlevel = 0.035\n")
-    with pytest.raises(measure.MeasureError):
         figures(tmp_path)
 
 

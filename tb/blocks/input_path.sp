@@ -14,7 +14,7 @@ ibmirror tree bmirror 0.1u
 
 * PATH
 xstage vdd 0 iin mid boost boost bstage input_stage
-xmirror vdd 0 mid out dump rst bmirror input_mirror
+xmirror vdd 0 mid out dump rst bmirror bstage input_mirror
 
 * SUMMING NODE AND RESET
 vout out 0 0.55
