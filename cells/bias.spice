@@ -52,10 +52,11 @@ xnba ib_buffer nline nb VSS sg13_lv_nmos w=60u l=8u ng=30 $ 3 uA, no cascode: th
 xnbb nb nline VSS VSS sg13_lv_nmos w=60u l=8u ng=30
 
 * INPUT PATH
-* Twenty units of the PMOS line in series for 0.1 uA, one source into the dark line and one
-* into the mirror's cancel cascode chain. Neither current is matched to anything, because both
-* cancel sinks sit on the one dark line.
-xpst1 ib_stage pref pst1 VDD sg13_lv_pmos w=4u l=9u $ 0.1 uA into the dark line
+* Ten units of the PMOS line in series for 0.2 uA, one source into the dark line and one
+* into the mirror's cancel cascode chain. Neither current needs to be exact, because the dark
+* sink and the cancel sink sit on the one dark line. Twenty units for 0.1 uA put 1440 um2 of
+* gate on pref and stopped the start-up bench with 'timestep too small' as pref fell at 11 us.
+xpst1 ib_stage pref pst1 VDD sg13_lv_pmos w=4u l=9u $ 0.2 uA into the dark line
 xpst2 pst1 pref pst2 VDD sg13_lv_pmos w=4u l=9u
 xpst3 pst2 pref pst3 VDD sg13_lv_pmos w=4u l=9u
 xpst4 pst3 pref pst4 VDD sg13_lv_pmos w=4u l=9u
@@ -64,18 +65,8 @@ xpst6 pst5 pref pst6 VDD sg13_lv_pmos w=4u l=9u
 xpst7 pst6 pref pst7 VDD sg13_lv_pmos w=4u l=9u
 xpst8 pst7 pref pst8 VDD sg13_lv_pmos w=4u l=9u
 xpst9 pst8 pref pst9 VDD sg13_lv_pmos w=4u l=9u
-xpst10 pst9 pref pst10 VDD sg13_lv_pmos w=4u l=9u
-xpst11 pst10 pref pst11 VDD sg13_lv_pmos w=4u l=9u
-xpst12 pst11 pref pst12 VDD sg13_lv_pmos w=4u l=9u
-xpst13 pst12 pref pst13 VDD sg13_lv_pmos w=4u l=9u
-xpst14 pst13 pref pst14 VDD sg13_lv_pmos w=4u l=9u
-xpst15 pst14 pref pst15 VDD sg13_lv_pmos w=4u l=9u
-xpst16 pst15 pref pst16 VDD sg13_lv_pmos w=4u l=9u
-xpst17 pst16 pref pst17 VDD sg13_lv_pmos w=4u l=9u
-xpst18 pst17 pref pst18 VDD sg13_lv_pmos w=4u l=9u
-xpst19 pst18 pref pst19 VDD sg13_lv_pmos w=4u l=9u
-xpst20 pst19 pref VDD VDD sg13_lv_pmos w=4u l=9u
-xpmi1 ib_mirror pref pmi1 VDD sg13_lv_pmos w=4u l=9u $ 0.1 uA into the cancel cascode chain
+xpst10 pst9 pref VDD VDD sg13_lv_pmos w=4u l=9u
+xpmi1 ib_mirror pref pmi1 VDD sg13_lv_pmos w=4u l=9u $ 0.2 uA into the cancel cascode chain
 xpmi2 pmi1 pref pmi2 VDD sg13_lv_pmos w=4u l=9u
 xpmi3 pmi2 pref pmi3 VDD sg13_lv_pmos w=4u l=9u
 xpmi4 pmi3 pref pmi4 VDD sg13_lv_pmos w=4u l=9u
@@ -84,17 +75,7 @@ xpmi6 pmi5 pref pmi6 VDD sg13_lv_pmos w=4u l=9u
 xpmi7 pmi6 pref pmi7 VDD sg13_lv_pmos w=4u l=9u
 xpmi8 pmi7 pref pmi8 VDD sg13_lv_pmos w=4u l=9u
 xpmi9 pmi8 pref pmi9 VDD sg13_lv_pmos w=4u l=9u
-xpmi10 pmi9 pref pmi10 VDD sg13_lv_pmos w=4u l=9u
-xpmi11 pmi10 pref pmi11 VDD sg13_lv_pmos w=4u l=9u
-xpmi12 pmi11 pref pmi12 VDD sg13_lv_pmos w=4u l=9u
-xpmi13 pmi12 pref pmi13 VDD sg13_lv_pmos w=4u l=9u
-xpmi14 pmi13 pref pmi14 VDD sg13_lv_pmos w=4u l=9u
-xpmi15 pmi14 pref pmi15 VDD sg13_lv_pmos w=4u l=9u
-xpmi16 pmi15 pref pmi16 VDD sg13_lv_pmos w=4u l=9u
-xpmi17 pmi16 pref pmi17 VDD sg13_lv_pmos w=4u l=9u
-xpmi18 pmi17 pref pmi18 VDD sg13_lv_pmos w=4u l=9u
-xpmi19 pmi18 pref pmi19 VDD sg13_lv_pmos w=4u l=9u
-xpmi20 pmi19 pref VDD VDD sg13_lv_pmos w=4u l=9u
+xpmi10 pmi9 pref VDD VDD sg13_lv_pmos w=4u l=9u
 
 * DAC
 xnla1 pla line nla1 VSS sg13_lv_nmos w=10u l=10u         $ one stack of DAC units, 0.25 uA

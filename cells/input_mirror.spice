@@ -34,14 +34,14 @@ xcancel_2 cancel_1 dark cancel_2 VSS sg13_lv_nmos w=4u l=10u ng=2
 xcancel_3 cancel_2 dark cancel_3 VSS sg13_lv_nmos w=4u l=10u ng=2
 xcancel_4 cancel_3 dark VSS VSS sg13_lv_nmos w=4u l=10u ng=2
 xcancelcascode outputdrain ibias cancelnode VSS sg13_lv_nmos w=2u l=10u $ one cascode column
-xstack ibias ibias cancelgate VSS sg13_lv_nmos w=8u l=10u ng=4 $ four cascode columns at 0.1 uA
-xcanceldiode_1 cancelgate cancelgate canceldiode_1 VSS sg13_lv_nmos w=16u l=10u ng=8 $ as the dark diode in input_stage
-xcanceldiode_2 canceldiode_1 cancelgate canceldiode_2 VSS sg13_lv_nmos w=16u l=10u ng=8
-xcanceldiode_3 canceldiode_2 cancelgate canceldiode_3 VSS sg13_lv_nmos w=16u l=10u ng=8
-xcanceldiode_4 canceldiode_3 cancelgate VSS VSS sg13_lv_nmos w=16u l=10u ng=8
+xstack ibias ibias cancelgate VSS sg13_lv_nmos w=16u l=10u ng=8 $ eight cascode columns at 0.2 uA
+xcanceldiode_1 cancelgate cancelgate canceldiode_1 VSS sg13_lv_nmos w=32u l=10u ng=16 $ as the dark diode in input_stage
+xcanceldiode_2 canceldiode_1 cancelgate canceldiode_2 VSS sg13_lv_nmos w=32u l=10u ng=16
+xcanceldiode_3 canceldiode_2 cancelgate canceldiode_3 VSS sg13_lv_nmos w=32u l=10u ng=16
+xcanceldiode_4 canceldiode_3 cancelgate VSS VSS sg13_lv_nmos w=32u l=10u ng=16
 
 * CASCODE BIAS
-xcascodefeed_1 cascode cancelgate cascodefeed_1 VSS sg13_lv_nmos w=16u l=10u ng=8 $ copy of the local diode, 0.1 uA
+xcascodefeed_1 cascode cancelgate cascodefeed_1 VSS sg13_lv_nmos w=16u l=10u ng=8 $ half the local diode, 0.1 uA
 xcascodefeed_2 cascodefeed_1 cancelgate cascodefeed_2 VSS sg13_lv_nmos w=16u l=10u ng=8
 xcascodefeed_3 cascodefeed_2 cancelgate cascodefeed_3 VSS sg13_lv_nmos w=16u l=10u ng=8
 xcascodefeed_4 cascodefeed_3 cancelgate VSS VSS sg13_lv_nmos w=16u l=10u ng=8
@@ -53,6 +53,12 @@ xcascodebias_5 cascodebias_4 cascode cascodebias_5 VDD sg13_lv_pmos w=4u l=10u
 xcascodebias_6 cascodebias_5 cascode cascodebias_6 VDD sg13_lv_pmos w=4u l=10u
 xcascodebias_7 cascodebias_6 cascode cascodebias_7 VDD sg13_lv_pmos w=4u l=10u
 xcascodebias_8 cascodebias_7 cascode VDD VDD sg13_lv_pmos w=4u l=10u
+
+* The capacitor returns to VSS, so that the cascodes are on from power-up. The line's own
+* 0.1 uA comes from the bias tree, which is up only 15 to 20 us after the supply at slow_cold.
+* Until then a line held at VDD left the path dead, the photodiode pulled iin below VSS, and
+* the mirror still returned 2.4 times its current at RST release.
+xcascodehold cascode VSS cap_cmim w=36.5u l=36.5u $ 2 pF
 
 * STEERING
 xinverterp rst_n rst VDD VDD sg13_lv_pmos w=1u l=1u $ drives gate capacitance only

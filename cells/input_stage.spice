@@ -24,10 +24,10 @@ xcompensation_2 boost VDD cap_cmim w=36.5u l=36.5u
 * DARK BIAS
 * The bias tree feeds the dark line through ibias. The dark sink here and the cancel sink in
 * input_mirror both hang on that line, so only their own mismatch reaches the summing node.
-xdarkdiode_1 ibias ibias darkdiode_1 VSS sg13_lv_nmos w=16u l=10u ng=8 $ eight 2u/10u columns, 12.5 nA each
-xdarkdiode_2 darkdiode_1 ibias darkdiode_2 VSS sg13_lv_nmos w=16u l=10u ng=8
-xdarkdiode_3 darkdiode_2 ibias darkdiode_3 VSS sg13_lv_nmos w=16u l=10u ng=8
-xdarkdiode_4 darkdiode_3 ibias VSS VSS sg13_lv_nmos w=16u l=10u ng=8
+xdarkdiode_1 ibias ibias darkdiode_1 VSS sg13_lv_nmos w=32u l=10u ng=16 $ sixteen 2u/10u columns, 12.5 nA each
+xdarkdiode_2 darkdiode_1 ibias darkdiode_2 VSS sg13_lv_nmos w=32u l=10u ng=16
+xdarkdiode_3 darkdiode_2 ibias darkdiode_3 VSS sg13_lv_nmos w=32u l=10u ng=16
+xdarkdiode_4 darkdiode_3 ibias VSS VSS sg13_lv_nmos w=32u l=10u ng=16
 xdark_1 iin ibias dark_1 VSS sg13_lv_nmos w=4u l=10u ng=2 $ two columns, 25 nA
 xdark_2 dark_1 ibias dark_2 VSS sg13_lv_nmos w=4u l=10u ng=2
 xdark_3 dark_2 ibias dark_3 VSS sg13_lv_nmos w=4u l=10u ng=2

@@ -5,12 +5,12 @@ vdd vdd 0 {vdd}
 * PROBED PATH
 * Two copies of the path for one photodiode current. The v copy takes the voltage injection
 * of the Tian probe and the i copy the current injection, so one ac run holds both halves.
-* Bench sources stand in for the tree's 0.1 uA lines.
+* Bench sources stand in for the tree's 0.2 uA lines.
 .subckt tian_path vdd params: current=0
 ipd_v iin_v 0 {current}
 cpd_v iin_v 0 2p
-ibstage_v vdd bstage_v 0.1u
-ibmirror_v vdd bmirror_v 0.1u
+ibstage_v vdd bstage_v 0.2u
+ibmirror_v vdd bmirror_v 0.2u
 xstage_v vdd 0 iin_v mid_v boost_v gate_v bstage_v input_stage
 xmirror_v vdd 0 mid_v sum_v 0 0 bmirror_v bstage_v input_mirror
 vsum_v sum_v 0 0.55
@@ -19,8 +19,8 @@ iprobe_v 0 boost_v dc 0 ac 0
 
 ipd_i iin_i 0 {current}
 cpd_i iin_i 0 2p
-ibstage_i vdd bstage_i 0.1u
-ibmirror_i vdd bmirror_i 0.1u
+ibstage_i vdd bstage_i 0.2u
+ibmirror_i vdd bmirror_i 0.2u
 xstage_i vdd 0 iin_i mid_i boost_i gate_i bstage_i input_stage
 xmirror_i vdd 0 mid_i sum_i 0 0 bmirror_i bstage_i input_mirror
 vsum_i sum_i 0 0.55

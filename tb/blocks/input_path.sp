@@ -9,8 +9,8 @@ cpd iin 0 2p
 
 * BIAS TREE STAND-IN
 vtree tree 0 {vdd}
-ibstage tree bstage 0.1u
-ibmirror tree bmirror 0.1u
+ibstage tree bstage 0.2u
+ibmirror tree bmirror 0.2u
 
 * PATH
 xstage vdd 0 iin mid boost boost bstage input_stage
