@@ -105,7 +105,7 @@ plan's sizing rules.
        PMOS mirror pair draws 3.4 nA at tt and 8 nA at ff 85 C.
      - serious
      - State devices of 0.5u/40u (20 um2) at 0.55 V and PMOS feedback devices of 4u/16u. The
-       mirror pair keeps 40u/40u for flicker noise; its gate current is open for the corners.
+       mirror pair is nine 10u/10u units a side, 900 um2 against the plan's 1600 um2.
      - ``integrators`` at fast_hot; ``gain`` at fast_hot.
 
 Review of the first cut for corners, mismatch and layout
@@ -153,10 +153,10 @@ and found no serious fault. Cases 27 and 28 are that review's findings. Cases ma
      - DC offset at the first summing node: the dark-bias cancellation gave 1.9 nA sigma
        (0.0019 of density at one sigma).
      - serious
-     - Open. A second cut shares one 25 nA dark line between the dark sink and the cancel
-       sink and reads 0.48 nA sigma at slow_cold, but it is not yet in the cells (see the
-       design notes). Integrator1's own imbalance is open too.
-     - A 40-sample offset row in density units (pending).
+     - One 25 nA dark line sets both the dark sink and the cancel sink. Integrator1's own
+       imbalance is still open.
+     - ``input_offset_density`` on ``gain`` (40 samples, slow_cold); integrator1's part is
+       pending.
    * - 17
      - The integrators bench holds each state at its replica level, the loop's operating point
        only at a density of 0.5, and leaves the input path and the DAC off the state node.

@@ -72,8 +72,8 @@ make test         # measurement and post-processing tests (pytest)
 
 | Cell | Function |
 |---|---|
-| `input_stage` | regulated cascode holding IIN at 0.22 to 0.32 V, with a 0.1 uA dark bias that keeps its loop alive at Iin = 0 |
-| `input_mirror` | cascoded PMOS 1:1 mirror (40u/40u pair), dark-bias cancellation, output dumped during RST |
+| `input_stage` | regulated cascode holding IIN at 0.11 to 0.27 V, with a 25 nA dark bias that keeps its loop alive at Iin = 0 |
+| `input_mirror` | cascoded PMOS 1:1 mirror (nine 10u/10u units a side), dark-bias cancellation on the input stage's dark line, output dumped during RST |
 | `integrator1` | lossless integrator on 45 pF: state diode, feedback mirror returning the diode current, 1:1 output from the state node |
 | `integrator2` | the same topology on 15 pF, with a replica output that sets the comparator's threshold |
 | `dac` | array of 10u/10u NMOS units: a cascoded reference whose pin drives the gate line through a follower, a servo that holds the reference drain at the cell's, cascoded steering cells; out1 sinks Iref when b = 1, out2 sinks Iref/4 when b = 0 |

@@ -64,6 +64,16 @@ The DAC and the bias tree are built from 10u/10u units. The IREF pin is the drai
 - **Integrators bench gave no value in CI after the DAC's second cut landed.** Its deck still instantiated the DAC and the bias tree with the first cut's ports ('Too few parameters for subcircuit type "dac"'). The gain, noise and integrators decks and the top cell each repeat the two port lines, and only the first two had been updated. Fix: the integrators deck joins the new ports as the top cell does. The repetition stays, so a port change must be carried into every deck that instantiates the DAC or the bias tree.
 - **Waveform time stamps repeated.** With 2 ns breakpoints the solver takes steps that six printed digits cannot tell apart, and the post refused a time scale that did not increase (slow_cold, 0.5 uA). Fix: the modulator deck writes twelve digits (`numdgt`).
 
+## Input path, second cut
+
+The input path is built from in-range units. Each side of the mirror pair is three parallel stacks of three 10u/10u PMOS, and both sides are cascoded from one line. One dark line, fed by the bias tree at 0.2 uA into sixteen 2u/10u columns, sets both the input stage's dark sink and the mirror's cancel sink at 25 nA, and it reaches the mirror through its `dark` port. The input stage's two 2 pF compensation capacitors return to VDD, and the mirror's cascode line has 2 pF to VSS. The bias tree's two input-path sources are each ten units of its PMOS line (4u/9u) in series.
+
+An earlier build of this cut, from the same sizes, met the block rows but was never committed. Its two faults and the two found in this build are below.
+
+- **Input stage dead for 90 to 120 us after power-up (earlier build, slow_cold).** With the compensation capacitors on VSS, the booster load slewed the booster output at 25 nA into them, about 6 mV/us, while it had to reach 0.37 to 0.55 V. The common-gate device stayed off and the photodiode pulled IIN below VSS. Fix: the capacitors return to VDD, so the booster output rises with the supply and is pulled down to its level. VDD is small-signal ground, so the loop gain and the noise do not change.
+- **First integrator's bias use of 1.016 at slow_cold, 0.9 uA (earlier build), 0.895 in this build.** The peak came three cycles after RST release, and this build also read a density error of 0.017 at 0.9 uA. A scratch copy of the modulator deck that saved the mirror's output current showed 2.42 uA for 0.9 uA at release, 1.18 uA 2 us later and 0.93 uA after 4 us, which is about three units of x1. The cause is the mirror's cascode line, a PMOS diode fed from the bias tree. At slow_cold the tree comes up 15 to 20 us after the supply, because the DAC's reference pin charges its 10.8 pF at 1 uA. Until then the line sat at VDD and the cascodes were off, so the photodiode drew its current from the mirror's input node (about 15 pF of gate) through the common-gate device and pulled IIN to -0.135 V. When the line came up, the mirror diode started from 1 V of Vsg. Fix: 2 pF from the cascode line to VSS, so the line starts at VSS and the diode only lets it creep up (0.42 V at 5 us, 0.60 V at 20 us, at slow_cold). IIN now stays between 0.22 and 0.31 V from 8 us, the mirror returns 0.919 uA at release and 0.901 uA 4 us later, and the bias use at slow_cold, 0.9 uA is 0.735 with a density error of 0.0016 on the same scratch deck.
+- **Start-up bench stopped with 'timestep too small' at slow_cold** (1 us ramp, 1 pF, 11.6 us, naming node set). The input-path sources were twenty 4u/9u units in series each for 0.1 uA, 1440 um2 of gate on the PMOS line, and the stop came as that line fell from VDD to about 0.3 V when the tree woke. With the first cut's single 0.4u/22u sources the same bench passed (31.6 us). Ten units at 0.2 uA also passed (31.6 us), so the sources are ten units each, and the dark diode and the mirror's local diode take sixteen columns so that the dark sink stays at 25 nA.
+
 ## Second cuts not yet in the cells
 
 These second cuts were built and run on their own, and none is in this revision.
@@ -71,11 +81,6 @@ These second cuts were built and run on their own, and none is in this revision.
 - **Integrators without the diode and its copy.** Gate tunnelling costs 0.165 nS/um2 at ff 85 C (13 nS for a 1u/80u stack against gm = 1.36 uS), so every 10 um2 on a state node adds 0.12 % of leak at fast_hot, while a 0.3 % sigma of the diode-to-copy ratio needs about 95 um2 per device. The cut that drops the diode and the copy leaves the MIM array (six 75u x 66.6u units for C1, two for C2, each under MIM.g), one 7.2 um2 output stack and the clamp on each state node. Integrator1's output is a regulated cascode (0.2 to 0.8 nS over corners against 9 to 20 nS for a plain 8u/4u cascode at 0.4 uA), and the reset current comes from a second replica at seven times the branch bias that is always on, so the replica line is never switched at release. Its bench operating point failed at slow_cold with the comparators as loads.
 - **Cascoded Figure 5 with the return input held on the state node.** Cascoding the state diode, the feedback copy and the output from the replica line puts their drains on one DC level, but the diode's cascode drain (the state node) moves +1 V/V while the copy's (the return's diode-connected input) moves about -0.45 V/V, and near the knee that gave leaks from -1.1 to +2.5 %. In the next cut an amplifier drives the PMOS return's gate line so that the return's input sits on the state node, integrator1's output cascode is regulated, the state devices are 0.2u/16u columns (9.6 um2 of gate on the node, about 0.022 % of leak per um2 at fast_hot), and the reset replica is always on. On a rewritten integrators bench (each state at the loop's mean for D = 0.1, 0.5 and 0.9, every real driver on the node) it read a worst of 54.6 dB (integrator1) and 56.9 dB (integrator2) at tt and 45.8 and 49.0 dB at fast_hot. The bench's mean-point search failed at slow_cold and at ss, -40 C, 1.32 V, and the modulator at fast_hot, 0.9 uA, stopped with 'timestep too small' on a deck without the 2 ns breakpoints. The two amplifiers are feedback amplifiers that the loops bench must then cover, and the change needs the architecture review before it replaces the first cut.
   - **Leak and offset under mismatch, not solved.** 36 samples at tt of that cut gave integrator1 a smallest leak over D of -0.30 % mean and 1.66 % sigma (21 negative), integrator2 +0.42 % and 1.68 %, and 9.4 nA sigma of offset at the first summing node (0.0094 of density). The 0.2u-wide state columns carry about 3 % of current mismatch between diode and return, and more gate area raises the fast_hot leak in proportion (0.022 % per um2). Swapping the diode and the copy from cycle to cycle, an architecture change, is the one way seen to a positive leak at 3 sigma. The cut also took a modulator run at tt to 17 min against the 5 min budget.
-- **Input path from in-range units with one dark line.** The mirror pair becomes three stacks of three 10u/10u units a side (the 4 x 4 pair drew 7 nA of gate current at 0.9 uA at fast_hot, the 3 x 3 pair 3.9 nA), the dark bias falls to 25 nA, and one dark line sets both the dark sink and the cancel sink, which cut the offset at the first summing node from 1.9 nA to 0.48 nA sigma (40 samples, slow_cold). Its block rows were met at every corner: phase margin 68 to 87 degrees, common-gate headroom at least 174 mV, noise 65 to 71 pA (worst at 0.9 uA), full-scale gain error -1.17 to +0.88 % (3 sigma of 40 samples, slow_cold). It was built a second time from these figures, and two more faults came out of the modulator runs, with the first-cut DAC and integrators:
-  - **Input stage dead for 90 to 120 us after power-up.** The booster load slews the booster output at 25 nA into the compensation capacitor, about 6 mV/us, and the output needs 0.37 to 0.55 V, so the common-gate device stays off and IIN is pulled below VSS. At slow_cold IIN reached its level after the counted window had opened. Fix: the compensation capacitors return to VDD, so the booster output rises with the supply and is pulled down to its level from about 2 us. VDD is small-signal ground, so the loop gain and noise do not change.
-  - **First integrator's bias use 1.016 at slow_cold, 0.9 uA** (limit 1.0), against 0.79 to 0.85 with the first-cut input path. The peak comes three cycles after RST release, and later in the run the ratio stays near 0.78. Not traced. This cut stays out of the cells until it is.
-  - The rebuilt cut's own figures: noise 54 to 70 pA over 0.1, 0.5 and 0.9 uA, and a dark-bias offset of -0.0019 to +0.0017 of density at 0.3 uA (3 sigma of 40 samples, slow_cold).
-
 
 ## Crossings
 
