@@ -68,7 +68,7 @@ The DAC and the bias tree are built from 10u/10u units. The IREF pin is the drai
 
 The input path is built from in-range units. Each side of the mirror pair is three parallel stacks of three 10u/10u PMOS, and both sides are cascoded from one line. One dark line, fed by the bias tree at 0.2 uA into sixteen 2u/10u columns, sets both the input stage's dark sink and the mirror's cancel sink at 25 nA, and it reaches the mirror through its `dark` port. The input stage's two 2 pF compensation capacitors return to VDD, and the mirror's cascode line has 2 pF to VSS. The bias tree's two input-path sources are each ten units of its PMOS line (4u/9u) in series.
 
-An earlier build of this cut, from the same sizes, met the block rows but was never committed. Its two faults and the two found in this build are below.
+Earlier builds of this cut, from the same sizes, met the block rows but did not stay in the cells. Their two faults and those found in this build are below.
 
 - **Input stage dead for 90 to 120 us after power-up (earlier build, slow_cold).** With the compensation capacitors on VSS, the booster load slewed the booster output at 25 nA into them, about 6 mV/us, while it had to reach 0.37 to 0.55 V. The common-gate device stayed off and the photodiode pulled IIN below VSS. Fix: the capacitors return to VDD, so the booster output rises with the supply and is pulled down to its level. VDD is small-signal ground, so the loop gain and the noise do not change.
 - **First integrator's bias use of 1.016 at slow_cold, 0.9 uA (earlier build), 0.895 in this build.** The peak came three cycles after RST release, and this build also read a density error of 0.017 at 0.9 uA. A scratch copy of the modulator deck that saved the mirror's output current showed 2.42 uA for 0.9 uA at release, 1.18 uA 2 us later and 0.93 uA after 4 us, which is about three units of x1. The cause is the mirror's cascode line, a PMOS diode fed from the bias tree. At slow_cold the tree comes up 15 to 20 us after the supply, because the DAC's reference pin charges its 10.8 pF at 1 uA. Until then the line sat at VDD and the cascodes were off, so the photodiode drew its current from the mirror's input node (about 15 pF of gate) through the common-gate device and pulled IIN to -0.135 V. When the line came up, the mirror diode started from 1 V of Vsg. Fix: 2 pF from the cascode line to VSS, so the line starts at VSS and the diode only lets it creep up (0.42 V at 5 us, 0.60 V at 20 us, at slow_cold). IIN now stays between 0.22 and 0.31 V from 8 us, the mirror returns 0.919 uA at release and 0.901 uA 4 us later, and the same scratch deck read a bias use of 0.735. On the committed cells the modulator bench reads 0.804 at slow_cold, 0.9 uA, and its peak now falls 72 to 80 cycles after release, in the loop's own pattern, while the first eight cycles reach 0.59.
