@@ -68,6 +68,16 @@ The DAC and the bias tree are built from 10u/10u units. The IREF pin is the drai
 
 The input path is built from in-range units. Each side of the mirror pair is three parallel stacks of three 10u/10u PMOS, and both sides are cascoded from one line. One dark line, fed by the bias tree at 0.2 uA into sixteen 2u/10u columns, sets both the input stage's dark sink and the mirror's cancel sink at 25 nA, and it reaches the mirror through its `dark` port. The input stage's two 2 pF compensation capacitors return to VDD, and the mirror's cascode line has 2 pF to VSS. The bias tree's two input-path sources are each ten units of its PMOS line (4u/9u) in series.
 
+Block figures of this cut, on the schematic, from `signoff sim signoff/cobcurrentsigma.toml BENCH --corner C`:
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Input loop phase margin, smallest over Iin = 0 to 0.9 uA | 68.0 deg | 69.9 deg | 86.8 deg |
+| Common-gate headroom, smallest | 416 mV | 175 mV | 668 mV |
+| Input noise at 0.1, 0.5 and 0.9 uA | 54.3, 59.7, 64.6 pA | 56.0, 61.2, 66.1 pA | 51.5, 56.8, 61.9 pA |
+| Full-scale gain error, mean +-3 sigma of 40 samples | | -1.17 to +1.00 % | |
+| Offset at the first summing node as density at 0.3 uA, mean +-3 sigma of 40 samples | | -0.0016 to +0.0010 | |
+
 Earlier builds of this cut, from the same sizes, met the block rows but did not stay in the cells. Their two faults and those found in this build are below.
 
 - **Input stage dead for 90 to 120 us after power-up (earlier build, slow_cold).** With the compensation capacitors on VSS, the booster load slewed the booster output at 25 nA into them, about 6 mV/us, while it had to reach 0.37 to 0.55 V. The common-gate device stayed off and the photodiode pulled IIN below VSS. Fix: the capacitors return to VDD, so the booster output rises with the supply and is pulled down to its level. VDD is small-signal ground, so the loop gain and the noise do not change.
