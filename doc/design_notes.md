@@ -77,6 +77,9 @@ Block figures of this cut, on the schematic, from `signoff sim signoff/cobcurren
 | Input noise at 0.1, 0.5 and 0.9 uA | 54.3, 59.7, 64.6 pA | 56.0, 61.2, 66.1 pA | 51.5, 56.8, 61.9 pA |
 | Full-scale gain error, mean +-3 sigma of 40 samples | | -1.17 to +1.00 % | |
 | Offset at the first summing node as density at 0.3 uA, mean +-3 sigma of 40 samples | | -0.0016 to +0.0010 | |
+| Modulator density error at 0.3 uA | 0.0047 | 0.0047 | 0.0031 |
+| First integrator's bias use, worst of 0.1, 0.5 and 0.9 uA | 0.652 | 0.804 (0.1 uA stopped) | 0.669 |
+| Second integrator's bias use, worst of 0.1, 0.5 and 0.9 uA | 0.427 | 0.535 (0.1 uA stopped) | 0.379 |
 
 Earlier builds of this cut, from the same sizes, met the block rows but did not stay in the cells. Their two faults and those found in this build are below.
 
