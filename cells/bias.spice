@@ -52,9 +52,30 @@ xnba ib_buffer nline nb VSS sg13_lv_nmos w=60u l=8u ng=30 $ 3 uA, no cascode: th
 xnbb nb nline VSS VSS sg13_lv_nmos w=60u l=8u ng=30
 
 * INPUT PATH
-* The dark bias and its cancellation come from these two, so they sit side by side.
-xpst ib_stage pref VDD VDD sg13_lv_pmos w=0.4u l=22u    $ 0.1 uA into the dark-bias diodes, narrow PMOS runs 35 % rich
-xpmi ib_mirror pref VDD VDD sg13_lv_pmos w=0.4u l=22u   $ 0.1 uA into the cancel diodes
+* Ten units of the PMOS line in series for 0.2 uA, one source into the dark line and one
+* into the mirror's cancel cascode chain. Neither current needs to be exact, because the dark
+* sink and the cancel sink sit on the one dark line. Twenty units for 0.1 uA put 1440 um2 of
+* gate on pref and stopped the start-up bench with 'timestep too small' as pref fell at 11 us.
+xpst1 ib_stage pref pst1 VDD sg13_lv_pmos w=4u l=9u $ 0.2 uA into the dark line
+xpst2 pst1 pref pst2 VDD sg13_lv_pmos w=4u l=9u
+xpst3 pst2 pref pst3 VDD sg13_lv_pmos w=4u l=9u
+xpst4 pst3 pref pst4 VDD sg13_lv_pmos w=4u l=9u
+xpst5 pst4 pref pst5 VDD sg13_lv_pmos w=4u l=9u
+xpst6 pst5 pref pst6 VDD sg13_lv_pmos w=4u l=9u
+xpst7 pst6 pref pst7 VDD sg13_lv_pmos w=4u l=9u
+xpst8 pst7 pref pst8 VDD sg13_lv_pmos w=4u l=9u
+xpst9 pst8 pref pst9 VDD sg13_lv_pmos w=4u l=9u
+xpst10 pst9 pref VDD VDD sg13_lv_pmos w=4u l=9u
+xpmi1 ib_mirror pref pmi1 VDD sg13_lv_pmos w=4u l=9u $ 0.2 uA into the cancel cascode chain
+xpmi2 pmi1 pref pmi2 VDD sg13_lv_pmos w=4u l=9u
+xpmi3 pmi2 pref pmi3 VDD sg13_lv_pmos w=4u l=9u
+xpmi4 pmi3 pref pmi4 VDD sg13_lv_pmos w=4u l=9u
+xpmi5 pmi4 pref pmi5 VDD sg13_lv_pmos w=4u l=9u
+xpmi6 pmi5 pref pmi6 VDD sg13_lv_pmos w=4u l=9u
+xpmi7 pmi6 pref pmi7 VDD sg13_lv_pmos w=4u l=9u
+xpmi8 pmi7 pref pmi8 VDD sg13_lv_pmos w=4u l=9u
+xpmi9 pmi8 pref pmi9 VDD sg13_lv_pmos w=4u l=9u
+xpmi10 pmi9 pref VDD VDD sg13_lv_pmos w=4u l=9u
 
 * DAC
 xnla1 pla line nla1 VSS sg13_lv_nmos w=10u l=10u         $ one stack of DAC units, 0.25 uA

@@ -9,12 +9,12 @@ cpd iin 0 2p
 
 * BIAS TREE STAND-IN
 vtree tree 0 {vdd}
-ibstage tree bstage 0.1u
-ibmirror tree bmirror 0.1u
+ibstage tree bstage 0.2u
+ibmirror tree bmirror 0.2u
 
 * PATH
 xstage vdd 0 iin mid boost boost bstage input_stage
-xmirror vdd 0 mid out dump rst bmirror input_mirror
+xmirror vdd 0 mid out dump rst bmirror bstage input_mirror
 
 * SUMMING NODE AND RESET
 vout out 0 0.55
