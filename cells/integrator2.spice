@@ -1,58 +1,93 @@
 * Second lossless integrator, the topology of integrator1 on 15 pF. Its output and a
 * replica of its branch bias sink from the comparator's two diode loads.
-.subckt integrator2 VDD VSS in out ref rst ibias
+.subckt integrator2 VDD VSS in out ref rst ibias drive gate
 
 * BRANCH BIAS
-xmb ibias ibias VDD VDD sg13_lv_pmos w=4u l=16u     $ 0.3 uA sunk by the bias tree, 64 um2 for low gate current
-xmrs vr2 ibias VDD VDD sg13_lv_pmos w=4u l=16u      $ replica branch at the branch bias
-xmrc vr2 vr2 rep VSS sg13_lv_nmos w=4u l=4u         $ one cascode Vgs above the reset level
-xmr rep rep VSS VSS sg13_lv_nmos w=0.5u l=40u       $ replica of the state diode, gives the reset level
-xmcs vcp rep VSS VSS sg13_lv_nmos w=0.5u l=40u      $ copies the branch bias into the cascode diode
-xmcd vcp vcp VDD VDD sg13_lv_pmos w=2u l=20u        $ leaves 0.22 to 0.29 V on the mirror devices
+* Every PMOS source on ibias is the same stack of two 4u/8u, so ratios are counts.
+xmba mb ibias VDD VDD sg13_lv_pmos w=4u l=8u        $ 0.3 uA sunk by the bias tree
+xmbb ibias ibias mb VDD sg13_lv_pmos w=4u l=8u
+
+* REPLICA
+xmrsa mrs ibias VDD VDD sg13_lv_pmos w=4u l=8u
+xmrsb rep ibias mrs VDD sg13_lv_pmos w=4u l=8u
+xmra rep rep mr VSS sg13_lv_nmos w=0.2u l=8u        $ as the state diode, gives the state's level
+xmrb mr rep VSS VSS sg13_lv_nmos w=0.2u l=8u
 
 * STATE NODE
-xm1 in in VSS VSS sg13_lv_nmos w=0.5u l=40u         $ state diode, gm/ID 5.3 for class A, Vgs near zero TC, 20 um2
-xm3c fbp vr2 a3 VSS sg13_lv_nmos w=4u l=4u          $ holds the copy's drain at the diode's Vds
-xm3 a3 in VSS VSS sg13_lv_nmos w=0.5u l=40u         $ copy of the diode current for the feedback
-xm4 a4 fbp VDD VDD sg13_lv_pmos w=4u l=16u          $ feedback mirror input
-xm4c fbp vcp a4 VDD sg13_lv_pmos w=20u l=5u         $ weak inversion, saturated at 0.1 V
-xm5 a5 fbp VDD VDD sg13_lv_pmos w=4u l=15.6u        $ shorter than integrator1, its output gds also loads this node
-xm5c in vcp a5 VDD sg13_lv_pmos w=20u l=5u
+* The diode, the copy and the output are columns of two 0.2u/8u (W/L 1/80, gm/ID near 5
+* for class A over the swing). Their gates are the only large gate area on the node, 9.6 um2,
+* because gate current at ff 85 C costs about 0.012 % of leak per um2.
+xm1a in in m1 VSS sg13_lv_nmos w=0.2u l=8u          $ state diode
+xm1b m1 in VSS VSS sg13_lv_nmos w=0.2u l=8u
+xm3a copy in m3 VSS sg13_lv_nmos w=0.2u l=8u        $ copy of the diode current for the return
+xm3b m3 in VSS VSS sg13_lv_nmos w=0.2u l=8u
 
-* xm5 is 2.5 % shorter than xm4 to cancel the gds of the state diode and of integrator1's output,
-* so the feedback would also return too much current at the operating point. The stack
-* feeds that into the mirror's input instead, from the branch bias line.
-xml1 l1 ibias VDD VDD sg13_lv_pmos w=0.5u l=100u
-xml2 fbp ibias l1 VDD sg13_lv_pmos w=0.5u l=100u
+* The return's input is not a diode. The servo below drives its gate so that the copy's
+* drain sits on the state node, so the copy and the diode see the same Vds and both return
+* devices see the same Vsd. The diode's gds is then cancelled at every corner without a trim.
+xm4a m4 gate VDD VDD sg13_lv_pmos w=4u l=8u         $ return input, 64 um2 a side for matching
+xm4b copy gate m4 VDD sg13_lv_pmos w=4u l=8u
+xm5a m5 gate VDD VDD sg13_lv_pmos w=4u l=8u         $ return into the state node
+xm5b in gate m5 VDD sg13_lv_pmos w=4u l=8u
 
-xc1 in VSS cap_cmim w=75u l=65u                     $ 2 x 7.3 pF, C2 = 15 pF with the gates
-xc2 in VSS cap_cmim w=75u l=65u
+xc1 in VSS cap_cmim w=75u l=66.6u                   $ two 7.5 pF units, each under MIM.g
+xc2 in VSS cap_cmim w=75u l=66.6u
+
+* RETURN SERVO
+* NMOS pair at 0.1 uA, gm well below the return's so that the Miller zero sits far above
+* the crossover. Its output and the return's gate line are separate ports.
+xsna nsm ibias VDD VDD sg13_lv_pmos w=4u l=8u       $ 0.3 uA into the tail diode
+xsnb nline ibias nsm VDD sg13_lv_pmos w=4u l=8u
+xsd1 nline nline VSS VSS sg13_lv_nmos w=2u l=4u     $ three units, the tail is one
+xsd2 nline nline VSS VSS sg13_lv_nmos w=2u l=4u
+xsd3 nline nline VSS VSS sg13_lv_nmos w=2u l=4u
+xst tail nline VSS VSS sg13_lv_nmos w=2u l=4u
+xspa load copy tail VSS sg13_lv_nmos w=2u l=1u      $ 2 um2, the only other gate on the state node
+xspb drive in tail VSS sg13_lv_nmos w=2u l=1u
+xsla load load sl1 VDD sg13_lv_pmos w=1u l=8u       $ W/L a sixth of the return's at a sixth of its current
+xslb sl1 load sl2 VDD sg13_lv_pmos w=1u l=8u
+xslc sl2 load VDD VDD sg13_lv_pmos w=1u l=8u
+xsma drive load sm1 VDD sg13_lv_pmos w=1u l=8u
+xsmb sm1 load sm2 VDD sg13_lv_pmos w=1u l=8u
+xsmc sm2 load VDD VDD sg13_lv_pmos w=1u l=8u
+xcc drive copy cap_cmim w=15u l=15u                 $ Miller capacitor across the return input
 
 * OUTPUT
-xm2 out in VSS VSS sg13_lv_nmos w=0.5u l=40u        $ 1:1 copy of the state current into the comparator
-xmo ref rep VSS VSS sg13_lv_nmos w=0.5u l=40u       $ the branch bias, the comparator's threshold
+xm2a out in m2 VSS sg13_lv_nmos w=0.2u l=8u         $ 1:1 copy of the state current into the comparator
+xm2b m2 in VSS VSS sg13_lv_nmos w=0.2u l=8u
+xmoa ref rep mo VSS sg13_lv_nmos w=0.2u l=8u        $ the branch bias, the comparator's threshold
+xmob mo rep VSS VSS sg13_lv_nmos w=0.2u l=8u
 
 * RESET CLAMP
-* While RST is high the replica runs at eight times the branch bias, at the same current
-* density, so that it charges the state capacitor to its level within a few microseconds.
-xmk in rst rep VSS sg13_lv_nmos w=0.5u l=2u
-xirp rstb rst VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-xirn rstb rst VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xmks1 ks ibias VDD VDD sg13_lv_pmos w=4u l=16u      $ seven copies of xmrs, one wide device gives 5.6
-xmks2 ks ibias VDD VDD sg13_lv_pmos w=4u l=16u
-xmks3 ks ibias VDD VDD sg13_lv_pmos w=4u l=16u
-xmks4 ks ibias VDD VDD sg13_lv_pmos w=4u l=16u
-xmks5 ks ibias VDD VDD sg13_lv_pmos w=4u l=16u
-xmks6 ks ibias VDD VDD sg13_lv_pmos w=4u l=16u
-xmks7 ks ibias VDD VDD sg13_lv_pmos w=4u l=16u
-xmkw rep rstb ks VDD sg13_lv_pmos w=2u l=2u
-xmkd gk rst rep VSS sg13_lv_nmos w=0.3u l=5u        $ long and narrow, its off leakage lands on the replica
-xmkp gk rstb VSS VSS sg13_lv_nmos w=0.3u l=1u       $ holds the extra diodes off
-xmrk1 rep gk VSS VSS sg13_lv_nmos w=0.5u l=40u
-xmrk2 rep gk VSS VSS sg13_lv_nmos w=0.5u l=40u
-xmrk3 rep gk VSS VSS sg13_lv_nmos w=0.5u l=40u
-xmrk4 rep gk VSS VSS sg13_lv_nmos w=0.5u l=40u
-xmrk5 rep gk VSS VSS sg13_lv_nmos w=0.5u l=40u
-xmrk6 rep gk VSS VSS sg13_lv_nmos w=0.5u l=40u
-xmrk7 rep gk VSS VSS sg13_lv_nmos w=0.5u l=40u
+* A second replica at seven times the branch bias, always on, charges the state to its level
+* while RST is high. It is never switched, so neither replica moves at release.
+xk1a k1 ibias VDD VDD sg13_lv_pmos w=4u l=8u
+xk1b reset ibias k1 VDD sg13_lv_pmos w=4u l=8u
+xk2a k2 ibias VDD VDD sg13_lv_pmos w=4u l=8u
+xk2b reset ibias k2 VDD sg13_lv_pmos w=4u l=8u
+xk3a k3 ibias VDD VDD sg13_lv_pmos w=4u l=8u
+xk3b reset ibias k3 VDD sg13_lv_pmos w=4u l=8u
+xk4a k4 ibias VDD VDD sg13_lv_pmos w=4u l=8u
+xk4b reset ibias k4 VDD sg13_lv_pmos w=4u l=8u
+xk5a k5 ibias VDD VDD sg13_lv_pmos w=4u l=8u
+xk5b reset ibias k5 VDD sg13_lv_pmos w=4u l=8u
+xk6a k6 ibias VDD VDD sg13_lv_pmos w=4u l=8u
+xk6b reset ibias k6 VDD sg13_lv_pmos w=4u l=8u
+xk7a k7 ibias VDD VDD sg13_lv_pmos w=4u l=8u
+xk7b reset ibias k7 VDD sg13_lv_pmos w=4u l=8u
+xd1a reset reset d1 VSS sg13_lv_nmos w=0.2u l=8u
+xd1b d1 reset VSS VSS sg13_lv_nmos w=0.2u l=8u
+xd2a reset reset d2 VSS sg13_lv_nmos w=0.2u l=8u
+xd2b d2 reset VSS VSS sg13_lv_nmos w=0.2u l=8u
+xd3a reset reset d3 VSS sg13_lv_nmos w=0.2u l=8u
+xd3b d3 reset VSS VSS sg13_lv_nmos w=0.2u l=8u
+xd4a reset reset d4 VSS sg13_lv_nmos w=0.2u l=8u
+xd4b d4 reset VSS VSS sg13_lv_nmos w=0.2u l=8u
+xd5a reset reset d5 VSS sg13_lv_nmos w=0.2u l=8u
+xd5b d5 reset VSS VSS sg13_lv_nmos w=0.2u l=8u
+xd6a reset reset d6 VSS sg13_lv_nmos w=0.2u l=8u
+xd6b d6 reset VSS VSS sg13_lv_nmos w=0.2u l=8u
+xd7a reset reset d7 VSS sg13_lv_nmos w=0.2u l=8u
+xd7b d7 reset VSS VSS sg13_lv_nmos w=0.2u l=8u
+xmk in rst reset VSS sg13_lv_nmos w=0.5u l=2u
 .ends integrator2

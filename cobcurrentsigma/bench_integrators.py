@@ -2,24 +2,48 @@
 
 import math
 import os
-import sys
 
 from cobcurrentsigma import measure
 
+POINTS = (1, 2, 3)
+BITS = (0, 1)
+MEAN_POINT_TOLERANCE = 1e-10
 
-def gain_and_leak(real, imag):
-    """DC current gain in dB and the signed leak in percent from the complex gain at 0.1 Hz.
 
-    A positive leak gives an in-phase gain. A leak of the wrong sign turns the open integrator
-    into a slow runaway, whose ac gain is large but out of phase: it has no DC gain to report."""
-    magnitude = math.hypot(real, imag)
-    if magnitude == 0 or not math.isfinite(magnitude):
-        raise measure.MeasureError("no output current")
-    if real <= 0:
-        raise measure.MeasureError(f"leak is not positive (gain {real:.4g} {imag:+.4g}j)")
-    if abs(imag) > 0.1 * real:
-        raise measure.MeasureError("0.1 Hz is not below the leak pole")
-    return 20 * math.log10(magnitude), 100.0 / real
+def node_figures(state_voltage, output_current):
+    """Node conductance and output transconductance from a run with 1 A of ac into the node.
+
+    Both are the in-phase parts, in siemens: the node's admittance is 1/v and the output's
+    transconductance is i/v."""
+    if state_voltage == 0 or not math.isfinite(abs(state_voltage)) or not math.isfinite(abs(output_current)):
+        raise measure.MeasureError("no ac voltage on the state node")
+    conductance = (1 / state_voltage).real
+    transconductance = (output_current / state_voltage).real
+    if transconductance <= 0:
+        raise measure.MeasureError(f"output transconductance {transconductance:.3g} S is not positive")
+    return conductance, transconductance
+
+
+def gain_and_leak(density, low, high):
+    """DC current gain in dB and signed leak in percent at ones-density `density`.
+
+    `low` and `high` are (conductance, transconductance) with b low and with b high. The
+    loop spends a share `density` of its time with b high, so the node conductance is the
+    mean of the two weighted by it. A negative leak still has a gain, its magnitude."""
+    if not 0 <= density <= 1:
+        raise measure.MeasureError(f"density {density} outside 0 to 1")
+    conductance = density * high[0] + (1 - density) * low[0]
+    transconductance = density * high[1] + (1 - density) * low[1]
+    if conductance == 0:
+        raise measure.MeasureError("node conductance is exactly zero")
+    return 20 * math.log10(transconductance / abs(conductance)), 100 * conductance / transconductance
+
+
+def worst_gain(gains):
+    """Smallest of the gains in dB over the densities."""
+    if not gains:
+        raise measure.MeasureError("no gain measured")
+    return min(gains)
 
 
 def excess_lag(real, imag, frequency):
@@ -33,18 +57,38 @@ def excess_lag(real, imag, frequency):
     return excess / (2 * math.pi * frequency)
 
 
+def read_point(folder, point):
+    """Density, the two states and each integrator's (conductance, transconductance) with b
+    low and with b high, at one mean point."""
+    density, state1, state2, error1, error2 = measure.read_values(
+        os.path.join(folder, f"int_op_{point}.txt"), ["density", "state1", "state2", "error1", "error2"])
+    for name, error in (("integrator1", error1), ("integrator2", error2)):
+        if not abs(error) <= MEAN_POINT_TOLERANCE:
+            raise measure.MeasureError(f"{name}: mean point not found at point {point} ({1e9 * error:.3g} nA off)")
+    runs = []
+    for bit in BITS:
+        _, columns = measure.read_columns(os.path.join(folder, f"int_ac_{point}_{bit}.txt"), 8, min_rows=1)
+        values = [float(column[0]) for column in columns]
+        runs.append((node_figures(complex(values[0], values[1]), complex(values[2], values[3])),
+                     node_figures(complex(values[4], values[5]), complex(values[6], values[7]))))
+    return density, (state1, state2), [run[0] for run in runs], [run[1] for run in runs]
+
+
 def figures(folder):
-    _, columns = measure.read_columns(os.path.join(folder, "int_ac.txt"), 4, min_rows=1)
-    real1, imag1, real2, imag2 = (float(column[0]) for column in columns)
     result = {}
-    for label, real, imag in (("int1", real1, imag1), ("int2", real2, imag2)):
-        try:
-            gain, leak = gain_and_leak(real, imag)
-        except measure.MeasureError as error:
-            print(f"{label}: {error}", file=sys.stderr)
-            continue
-        result[f"{label}_gain_db"] = gain
-        result[f"{label}_leak_pct"] = leak
+    gains = {"int1": [], "int2": []}
+    for point in POINTS:
+        density, states, *integrators = read_point(folder, point)
+        tag = f"d{round(100 * density):02d}"
+        for label, state, (low, high) in zip(("int1", "int2"), states, integrators):
+            gain, leak = gain_and_leak(density, low, high)
+            gains[label].append(gain)
+            result[f"{label}_gain_{tag}_db"] = gain
+            result[f"{label}_leak_{tag}_pct"] = leak
+            result[f"{label}_state_{tag}_v"] = state
+    result["int1_gain_db"] = worst_gain(gains["int1"])
+    result["int2_gain_db"] = worst_gain(gains["int2"])
+
     frequency, columns = measure.read_columns(os.path.join(folder, "int_lag.txt"), 4, min_rows=1)
     real1, imag1, real2, imag2 = (float(column[0]) for column in columns)
     result["int1_lag_ns"] = 1e9 * excess_lag(real1, imag1, float(frequency[0]))
@@ -53,7 +97,7 @@ def figures(folder):
 
 
 def main():
-    measure.post_main("bench_integrators", figures, ("int1_gain_db", "int2_gain_db", "int1_lag_ns", "int2_lag_ns"))
+    measure.post_main("bench_integrators", figures, ("int1_gain_db", "int2_gain_db"))
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-"""Post-processing of tb/loops.sp: phase margin of the DAC reference loop and the drain servo."""
+"""Post-processing of tb/loops.sp: phase margin of each feedback amplifier but the input stage's."""
 
 import os
 
@@ -7,7 +7,7 @@ import numpy as np
 from cobcurrentsigma import measure
 from cobcurrentsigma.bench_input_loop import phase_margin
 
-LOOPS = ("line", "servo")
+LOOPS = ("line", "servo", "return1", "cascode1", "return2")
 CAPACITANCES = ("1p", "10p")
 
 

@@ -1,7 +1,8 @@
-loops: loop gain of the DAC reference loop and the drain servo, Tian probe at each amplifier's output
+loops: loop gain of every feedback amplifier but the input stage's, Tian probe at each amplifier's output
 
 .param cpin=1p
 .param vline=0 iline=0 vservo=0 iservo=0
+.param vreturn1=0 ireturn1=0 vcascode1=0 icascode1=0 vreturn2=0 ireturn2=0
 .option gmin=1e-15
 
 * SUPPLY AND REFERENCE
@@ -28,10 +29,25 @@ xbias vdd 0 line 0 int1 int2 sum2 half stage mirror level line tail bias
 vout1 out1 0 0.55
 vout2 out2 0 0.55
 vsum2 sum2 0 0.55
-vint1 int1 0 {vdd-0.6}
-vint2 int2 0 {vdd-0.6}
 vstage stage 0 0.5
 vmirror mirror 0 0.5
+
+* INTEGRATORS
+* Each state node is held at its replica level by a source, as its capacitor holds it at
+* the loops' crossings. Left free at low frequency, the state would close the lossless
+* loop through the return and hide the local loop below 0 dB. Integrator1's output goes
+* into the second state node, integrator2's into the comparator.
+vprobe_return1 gate1 drive1 dc 0 ac {vreturn1}
+iprobe_return1 0 drive1 dc 0 ac {ireturn1}
+vprobe_cascode1 cascode1 boost1 dc 0 ac {vcascode1}
+iprobe_cascode1 0 boost1 dc 0 ac {icascode1}
+vprobe_return2 gate2 drive2 dc 0 ac {vreturn2}
+iprobe_return2 0 drive2 dc 0 ac {ireturn2}
+xi1 vdd 0 state1 state2 0 int1 drive1 gate1 boost1 cascode1 integrator1
+xi2 vdd 0 state2 plus minus 0 int2 drive2 gate2 integrator2
+xcmp vdd 0 plus minus 0 vdd q qb comparator
+estate1 state1 0 xi1.rep 0 1
+estate2 state2 0 xi2.rep 0 1
 
 .control
 * OPERATING POINT
@@ -47,7 +63,7 @@ print pin gate drain cell gate_cascode out1_ua supply_ua > loops_op.txt
 print pin gate drain cell gate_cascode out1_ua supply_ua
 
 * LOOP GAIN
-* Four ac runs per pin capacitance: voltage and current injection at each break.
+* Two ac runs per loop and pin capacitance: voltage and current injection at each break.
 foreach cap 1p 10p
   alterparam cpin = $cap
   alterparam vline = 1
@@ -70,6 +86,36 @@ foreach cap 1p 10p
   ac dec 20 1 1g
   wrdata loops_servo_{$cap}_i.txt real(i(vprobe_servo)) imag(i(vprobe_servo))
   alterparam iservo = 0
+  alterparam vreturn1 = 1
+  reset
+  ac dec 20 1 1g
+  wrdata loops_return1_{$cap}_v.txt real(v(drive1)) imag(v(drive1)) real(v(gate1)) imag(v(gate1))
+  alterparam vreturn1 = 0
+  alterparam ireturn1 = 1
+  reset
+  ac dec 20 1 1g
+  wrdata loops_return1_{$cap}_i.txt real(i(vprobe_return1)) imag(i(vprobe_return1))
+  alterparam ireturn1 = 0
+  alterparam vcascode1 = 1
+  reset
+  ac dec 20 1 1g
+  wrdata loops_cascode1_{$cap}_v.txt real(v(boost1)) imag(v(boost1)) real(v(cascode1)) imag(v(cascode1))
+  alterparam vcascode1 = 0
+  alterparam icascode1 = 1
+  reset
+  ac dec 20 1 1g
+  wrdata loops_cascode1_{$cap}_i.txt real(i(vprobe_cascode1)) imag(i(vprobe_cascode1))
+  alterparam icascode1 = 0
+  alterparam vreturn2 = 1
+  reset
+  ac dec 20 1 1g
+  wrdata loops_return2_{$cap}_v.txt real(v(drive2)) imag(v(drive2)) real(v(gate2)) imag(v(gate2))
+  alterparam vreturn2 = 0
+  alterparam ireturn2 = 1
+  reset
+  ac dec 20 1 1g
+  wrdata loops_return2_{$cap}_i.txt real(i(vprobe_return2)) imag(i(vprobe_return2))
+  alterparam ireturn2 = 0
 end
 .endc
 .end

@@ -69,23 +69,25 @@ def write_case(folder, gains):
 
 
 def test_figures_take_the_smallest_either_order(tmp_path):
-    write_case(tmp_path, [100, 3000, 300, 1000])
+    gains = [300, 1000, 100, 300, 1000, 300, 1000, 300, 1000, 300]
+    gains[1] = 3000
+    write_case(tmp_path, gains)
     first = figures(tmp_path)
     each = [first[f"phase_margin_{l}_{c}_deg"] for l in LOOPS for c in CAPACITANCES]
     assert first["phase_margin_deg"] == min(each)
     assert first["phase_margin_line_10p_deg"] == min(each)
-    write_case(tmp_path, [3000, 100, 1000, 300])
+    write_case(tmp_path, gains[::-1])
     second = figures(tmp_path)
-    assert second["phase_margin_line_1p_deg"] == second["phase_margin_deg"]
+    assert second["phase_margin_return2_1p_deg"] == second["phase_margin_deg"]
     assert second["phase_margin_deg"] == pytest.approx(first["phase_margin_deg"])
 
 
 def test_missing_or_garbled_input_fails(tmp_path):
-    write_case(tmp_path, [100, 3000, 300, 1000])
+    write_case(tmp_path, [100, 3000, 300, 1000] * 3)
     (tmp_path / "loops_servo_10p_i.txt").unlink()
     with pytest.raises(OSError):
         figures(tmp_path)
-    write_case(tmp_path, [100, 3000, 300, 1000])
+    write_case(tmp_path, [100, 3000, 300, 1000] * 3)
     path = tmp_path / "loops_line_1p_v.txt"
     path.write_text(path.read_text().replace("e", "x", 5))
     with pytest.raises(measure.MeasureError):
@@ -93,7 +95,7 @@ def test_missing_or_garbled_input_fails(tmp_path):
 
 
 def test_runs_at_different_frequencies_refused(tmp_path):
-    write_case(tmp_path, [100, 3000, 300, 1000])
+    write_case(tmp_path, [100, 3000, 300, 1000] * 3)
     path = tmp_path / "loops_line_1p_i.txt"
     lines = path.read_text().splitlines()[:-1]
     path.write_text("\n".join(lines) + "\n")

@@ -212,38 +212,6 @@ def test_replica_excursion_refuses_a_short_run():
         measure.replica_excursion(time, replica, PERIOD, PERIOD)
 
 
-# INTEGRATOR GAIN
-
-def test_gain_and_leak_known_answer():
-    from cobcurrentsigma.bench_integrators import gain_and_leak
-    gain, leak = gain_and_leak(200.0, 1.0)
-    assert gain == pytest.approx(46.02, abs=0.01)
-    assert leak == pytest.approx(0.5)
-    gain, leak = gain_and_leak(100.0, 0.0)
-    assert gain == pytest.approx(40.0)
-    assert leak == pytest.approx(1.0)
-
-
-@pytest.mark.parametrize("real, imag", [(-200.0, 1.0), (0.0, 0.0), (200.0, 100.0)])
-def test_gain_and_leak_refuses(real, imag):
-    from cobcurrentsigma.bench_integrators import gain_and_leak
-    with pytest.raises(measure.MeasureError):
-        gain_and_leak(real, imag)
-
-
-def test_integrators_figures_from_file(tmp_path):
-    from cobcurrentsigma.bench_integrators import figures
-    (tmp_path / "int_lag.txt").write_text(" 1e5 0.1 1e5 -50 1e5 0.1 1e5 -30\n")
-    (tmp_path / "int_ac.txt").write_text(" 0.1 150 0.1 2 0.1 300 0.1 -1\n")
-    values = figures(tmp_path)
-    assert values["int1_gain_db"] == pytest.approx(43.52, abs=0.01)
-    assert values["int2_leak_pct"] == pytest.approx(1 / 3)
-    (tmp_path / "int_ac.txt").write_text(" 0.1 -150 0.1 2 0.1 300 0.1 -1\n")
-    values = figures(tmp_path)
-    assert "int1_gain_db" not in values
-    assert "int2_gain_db" in values
-
-
 # FULL-SCALE GAIN
 
 def test_gain_error_known_answers():
@@ -270,28 +238,6 @@ def test_gain_figures_need_every_case(tmp_path):
     assert result["mirror_swing_pct"] == pytest.approx(100 * 0.02 / 9, rel=1e-6)
     assert result["dac_swing_pct"] == pytest.approx(0.2, rel=1e-6)
     (tmp_path / "gain_hi_down.txt").unlink()
-    with pytest.raises(OSError):
-        figures(tmp_path)
-
-
-def test_excess_lag_known_answer():
-    import math
-    from cobcurrentsigma.bench_integrators import excess_lag
-    # An ideal integrator at 100 kHz is at -90 degrees: no lag.
-    assert excess_lag(0.0, -1.0, 1e5) == pytest.approx(0.0, abs=1e-15)
-    # 1 us of delay at 100 kHz adds 36 degrees.
-    phase = -math.pi / 2 - 2 * math.pi * 1e5 * 1e-6
-    assert excess_lag(math.cos(phase), math.sin(phase), 1e5) == pytest.approx(1e-6)
-    # A lead reads negative, not as a lag.
-    phase = -math.pi / 2 + 0.1
-    assert excess_lag(math.cos(phase), math.sin(phase), 1e5) < 0
-    with pytest.raises(measure.MeasureError):
-        excess_lag(0.0, 1.0, 1e5)
-
-
-def test_integrators_figures_need_lag_file(tmp_path):
-    from cobcurrentsigma.bench_integrators import figures
-    (tmp_path / "int_ac.txt").write_text(" 0.1 150 0.1 2 0.1 300 0.1 -1\n")
     with pytest.raises(OSError):
         figures(tmp_path)
 
