@@ -1,19 +1,20 @@
 integrators: DC current gain of each integrator at the loop's mean operating points
 * Chain a measures integrator1 and chain b integrator2, each with every real driver on its
-* state node. A servo filtered at 1e15 s holds each measured state at its replica level plus
-* an offset, so a 0.1 Hz ac run sees the open integrator. The control section searches the
+* state node. A source through 1e15 H holds each measured state at its replica level plus an
+* offset, so a 0.1 Hz ac run sees the open integrator. The control section searches the
 * offsets until each output current is the loop's mean for density d:
 *   integrator1 sinks IB1 + ID2*(d - 1/2), read from the bias tree's sources into s2;
 *   integrator2 sinks its replica current plus the ripple mean of the second state, which the
 *   normalised loop (r = 0.27, half a period of delay) gives as -0.21, 0.076 and 0.21 units at
 *   d = 0.1, 0.5 and 0.9, about +21, -7.6 and -21 nA at g2 = 0.2.
-* A servo that drove the state from the current error directly lost the operating point at
-* slow_cold and fast_hot. The hold is 1 S, so the 0.9 uA that the node takes with b the wrong
-* way moves the state by 1 uV, and the point found with b low serves for b high as well.
-* The other state of each chain is held at the first chain's level through a filter of the
-* same length, so no ac reaches it. The post weighs the node conductances of the b-low and
+* A servo that drove the state from the current error lost the operating point at slow_cold
+* and fast_hot, and so did a 1 S hold through a filter. The inductor is a short in the
+* operating point, so the point found with b low serves for b high as well. Without rshunt
+* (1 pS a node, 1e-6 of gm) one operating point in a few failed at tt and slow_cold.
+* The other state of each chain is held at the other chain's level through a filter at
+* 1e12 s, so no ac reaches it. The post weighs the node conductances of the b-low and
 * b-high runs by d.
-.option method=gear reltol=1e-4 itl1=1000 itl6=200
+.option method=gear reltol=1e-4 itl1=1000 itl6=200 rshunt=1e12
 .include $ROOT/cells/cobcurrentsigma.spice
 .csparam supply={vdd}
 vdd vdd 0 {vdd}
@@ -38,12 +39,9 @@ vam_a s2_a o1_a 0
 xi2_a vdd 0 s2_a cp_a cn_a 0 ib2_a dr2_a dr2_a integrator2
 xcmp_a vdd 0 cp_a cn_a 0 vdd q_a qn_a comparator
 eh2_a s2_a 0 lp2 0 1
-voffset1 offset1 0 0
-bta ta 0 v = v(xi1_a.rep) + v(offset1)
-gea 0 fa ta s1_a 1
-rfa fa 0 1
-cfa fa 0 1e15
-gsa 0 s1_a fa 0 1
+eta replica1 0 xi1_a.rep 0 1
+voffset1 hold1 replica1 0
+lhold1 hold1 s1_a 1e15
 iac_a 0 s1_a dc 0 ac 1
 
 * CHAIN B, INTEGRATOR2
@@ -62,12 +60,9 @@ vam_b cp_b o2_b 0
 vrf_b cn_b rf_b 0
 xcmp_b vdd 0 cp_b cn_b 0 vdd q_b qn_b comparator
 eh1_b s1_b 0 lp1 0 1
-voffset2 offset2 0 0
-btb tb 0 v = v(xi2_b.rep) + v(offset2)
-geb 0 fb tb s2_b 1
-rfb fb 0 1
-cfb fb 0 1e15
-gsb 0 s2_b fb 0 1
+etb replica2 0 xi2_b.rep 0 1
+voffset2 hold2 replica2 0
+lhold2 hold2 s2_b 1e15
 iac_b 0 s2_b dc 0 ac 1
 
 * LEVEL HOLDS
