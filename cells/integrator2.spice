@@ -25,32 +25,30 @@ xm3b m3 in VSS VSS sg13_lv_nmos w=0.2u l=8u
 * The return's input is not a diode. The servo below drives its gate so that the copy's
 * drain sits on the state node, so the copy and the diode see the same Vds and both return
 * devices see the same Vsd. The diode's gds is then cancelled at every corner without a trim.
-xm4a m4 gate VDD VDD sg13_lv_pmos w=4u l=8u         $ return input, 64 um2 a side for matching
-xm4b copy gate m4 VDD sg13_lv_pmos w=4u l=8u
-xm5a m5 gate VDD VDD sg13_lv_pmos w=4u l=8u         $ return into the state node
-xm5b in gate m5 VDD sg13_lv_pmos w=4u l=8u
+xm4 copy gate VDD VDD sg13_lv_pmos w=4u l=8u        $ return input, one unit, so the servo drives little gate
+xm5 in gate VDD VDD sg13_lv_pmos w=4u l=8u          $ return into the state node
 
 xc1 in VSS cap_cmim w=75u l=66.6u                   $ two 7.5 pF units, each under MIM.g
 xc2 in VSS cap_cmim w=75u l=66.6u
 
 * RETURN SERVO
-* NMOS pair at 0.1 uA, gm well below the return's so that the Miller zero sits far above
-* the crossover. Its output and the return's gate line are separate ports.
+* NMOS pair at 0.05 uA, gm an eighth of the return's, so that the Miller capacitor's right
+* half-plane zero sits well above the crossover. Its output and the return's gate line are
+* separate ports.
 xsna nsm ibias VDD VDD sg13_lv_pmos w=4u l=8u       $ 0.3 uA into the tail diode
 xsnb nline ibias nsm VDD sg13_lv_pmos w=4u l=8u
-xsd1 nline nline VSS VSS sg13_lv_nmos w=2u l=4u     $ three units, the tail is one
+xsd1 nline nline VSS VSS sg13_lv_nmos w=2u l=4u     $ six units, the tail is one
 xsd2 nline nline VSS VSS sg13_lv_nmos w=2u l=4u
 xsd3 nline nline VSS VSS sg13_lv_nmos w=2u l=4u
+xsd4 nline nline VSS VSS sg13_lv_nmos w=2u l=4u
+xsd5 nline nline VSS VSS sg13_lv_nmos w=2u l=4u
+xsd6 nline nline VSS VSS sg13_lv_nmos w=2u l=4u
 xst tail nline VSS VSS sg13_lv_nmos w=2u l=4u
 xspa load copy tail VSS sg13_lv_nmos w=2u l=1u      $ 2 um2, the only other gate on the state node
 xspb drive in tail VSS sg13_lv_nmos w=2u l=1u
-xsla load load sl1 VDD sg13_lv_pmos w=1u l=8u       $ W/L a sixth of the return's at a sixth of its current
-xslb sl1 load sl2 VDD sg13_lv_pmos w=1u l=8u
-xslc sl2 load VDD VDD sg13_lv_pmos w=1u l=8u
-xsma drive load sm1 VDD sg13_lv_pmos w=1u l=8u
-xsmb sm1 load sm2 VDD sg13_lv_pmos w=1u l=8u
-xsmc sm2 load VDD VDD sg13_lv_pmos w=1u l=8u
-xcc drive copy cap_cmim w=15u l=15u                 $ Miller capacitor across the return input
+xsla load load VDD VDD sg13_lv_pmos w=1u l=8u       $ small gate, keeps the mirror pole above the crossover
+xsma drive load VDD VDD sg13_lv_pmos w=1u l=8u
+xcc gate copy cap_cmim w=25u l=25u                  $ 0.94 pF across the return input, on the gate side of the break
 
 * OUTPUT
 xm2a out in m2 VSS sg13_lv_nmos w=0.2u l=8u         $ 1:1 copy of the state current into the comparator

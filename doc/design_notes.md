@@ -77,6 +77,36 @@ These second cuts were built and run on their own, and none is in this revision.
   - The rebuilt cut's own figures: noise 54 to 70 pA over 0.1, 0.5 and 0.9 uA, and a dark-bias offset of -0.0019 to +0.0017 of density at 0.3 uA (3 sigma of 40 samples, slow_cold).
 
 
+## Integrators, second cut
+
+This cut is in the cells. Both integrators keep the lossless topology of Figure 5 of "Electronically tunable MOS-only current-mode high-order band-pass filters" (Section 2.1): state diode, feedback copy, PMOS return and a 1:1 output. The return's input is no longer a diode. A small NMOS-input servo (0.1 uA tail, Miller capacitor across the return input) drives the return's gate line so that the copy's drain sits on the state node. The copy then sees the diode's Vds and both return devices see the same Vsd, so the diode's gds is cancelled at every corner without a length trim. The other changes:
+
+- Every device is in the models' range. The diode, copy, output and replicas are columns of two 0.2u/8u, which leaves 9.6 um2 of state-device gate plus the servo's 2 um2 input on each state node.
+- Integrator1's output is a regulated cascode. The booster (0.5u/8u at 0.3 uA) holds the output device's drain 0.15 to 0.2 V below the state level, so that the cascode keeps its Vds on the second state node.
+- C1 is six and C2 two cap_cmim units of 75u x 66.6u (7.5 pF each, under MIM.g).
+- The reset clamp draws from a second replica at seven times the branch bias that is always on, so neither replica line is switched at RST release.
+- The cell ports gain the servo output and the return gate line (`drive`, `gate`), and for integrator1 the booster output and the cascode gate (`boost`, `cascode`). The top cell joins them, so the loops bench can break each loop.
+
+The integrators bench now holds each state at the loop's mean operating point for D = 0.1, 0.5 and 0.9 with every real driver on the node, and runs b low and b high at each point. Schematic figures (`signoff sim signoff/cobcurrentsigma.toml integrators --corner C`):
+
+| Corner | int1 worst (dB) | int2 worst (dB) | int1 leak, D = 0.1 / 0.5 / 0.9 (%) | int2 leak (%) |
+|---|---|---|---|---|
+| tt | 55.9 | 57.0 | 0.051 / 0.079 / 0.160 | 0.141 / 0.110 / 0.079 |
+| slow_cold | 56.6 | 57.9 | 0.022 / 0.044 / 0.148 | 0.128 / 0.089 / 0.044 |
+| fast_hot | 44.1 | 50.1 | 0.219 / 0.354 / 0.625 | 0.313 / 0.287 / 0.267 |
+| ss, -40 C, 1.32 V (crossing) | 61.4 | 59.3 | 0.018 / 0.032 / 0.085 | 0.109 / 0.074 / 0.034 |
+
+Every leak is positive. The tt row was run before the bench's last robustness changes (inductor holds and rshunt) and the others after them.
+
+Failures met on the way:
+
+- **Output device in triode behind the regulated cascode.** A 2u/2u booster held the output device's drain at 0.14 to 0.22 V, against a Vdsat near 0.3 V, and the output's transconductance fell to half at fast_hot. Fix: a 0.5u/8u booster, whose Vgs tracks the state level 0.15 to 0.2 V below it.
+- **Mean point at -15 V at fast_hot.** A servo that drove the state from the error of the output current found a false operating point, and a bounded version of it failed to converge at all. Fix: the state is held by a source through 1e15 H at its replica level plus an offset, and the control section searches the offset by Newton steps (six at most, the post refuses an error above 0.1 nA).
+- **Operating point lost at slow_cold and in one step of six at tt.** A 1 S hold through a filter failed, and so did the inductor hold on its own in one search step at tt. Fix: `rshunt = 1e12` (1 pS a node, about 1e-6 of gm), after which every point converged at tt, slow_cold, fast_hot and the crossing.
+- **Integrator1 at 44.1 dB at fast_hot, D = 0.9 (aim 46 dB).** The leak grows from 0.22 % at D = 0.1 to 0.63 % at D = 0.9 with either b, as the state rises from 0.45 to 0.64 V. The drivers that grow with the state (gate tunnelling of the 11.6 um2 on the node and the input mirror's output at 0.9 uA) were not separated. Open.
+- **State 38 mV below the replica at RST release (tt, 0.3 uA).** The first cut released within 5 mV. The clamp switch (0.5u/2u) and the return servo's start-up during RST are the suspects, not traced. The loop settles within the 32 settling cycles.
+- **Modulator run of 8 min 42 s of CPU at tt** against 7 min 12 s for the first cut on the same deck, and a budget of 5 min. The run has as many time points as before (51,400). The cost follows the device count, which rose from 417 to 521, 124 of them in the two integrator copies that measure the output I-V. A step cap of 20 ns without the 2 ns breakpoints was no faster and stopped at fast_hot, 0.5 uA. Open.
+
 ## Crossings
 
 - **No DC gain at ss, -40 C, 1.32 V (first-cut integrators, `make crossings`, integrators bench only).** Both integrators read an in-phase gain of the wrong sign at 0.1 Hz (-1197 and -520), so their leak is negative there. The cause was not traced. The length-trimmed gds cancellation is the first suspect, because its trim was set where the gate current is larger. Open with the integrator rework.
