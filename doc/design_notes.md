@@ -66,7 +66,7 @@ The DAC and the bias tree are built from 10u/10u units. The IREF pin is the drai
 
 ## Second cuts not yet in the cells
 
-These second cuts were built and run on their own, and none is in this revision.
+These second cuts were built and run on their own. The integrators in this revision follow the second of them (see "Integrators, second cut"), and the others are not in the cells.
 
 - **Integrators without the diode and its copy.** Gate tunnelling costs 0.165 nS/um2 at ff 85 C (13 nS for a 1u/80u stack against gm = 1.36 uS), so every 10 um2 on a state node adds 0.12 % of leak at fast_hot, while a 0.3 % sigma of the diode-to-copy ratio needs about 95 um2 per device. The cut that drops the diode and the copy leaves the MIM array (six 75u x 66.6u units for C1, two for C2, each under MIM.g), one 7.2 um2 output stack and the clamp on each state node. Integrator1's output is a regulated cascode (0.2 to 0.8 nS over corners against 9 to 20 nS for a plain 8u/4u cascode at 0.4 uA), and the reset current comes from a second replica at seven times the branch bias that is always on, so the replica line is never switched at release. Its bench operating point failed at slow_cold with the comparators as loads.
 - **Cascoded Figure 5 with the return input held on the state node.** Cascoding the state diode, the feedback copy and the output from the replica line puts their drains on one DC level, but the diode's cascode drain (the state node) moves +1 V/V while the copy's (the return's diode-connected input) moves about -0.45 V/V, and near the knee that gave leaks from -1.1 to +2.5 %. In the next cut an amplifier drives the PMOS return's gate line so that the return's input sits on the state node, integrator1's output cascode is regulated, the state devices are 0.2u/16u columns (9.6 um2 of gate on the node, about 0.022 % of leak per um2 at fast_hot), and the reset replica is always on. On a rewritten integrators bench (each state at the loop's mean for D = 0.1, 0.5 and 0.9, every real driver on the node) it read a worst of 54.6 dB (integrator1) and 56.9 dB (integrator2) at tt and 45.8 and 49.0 dB at fast_hot. The bench's mean-point search failed at slow_cold and at ss, -40 C, 1.32 V, and the modulator at fast_hot, 0.9 uA, stopped with 'timestep too small' on a deck without the 2 ns breakpoints. The two amplifiers are feedback amplifiers that the loops bench must then cover, and the change needs the architecture review before it replaces the first cut.
@@ -87,16 +87,16 @@ This cut is in the cells. Both integrators keep the lossless topology of Figure 
 - The reset clamp draws from a second replica at seven times the branch bias that is always on, so neither replica line is switched at RST release.
 - The cell ports gain the servo output and the return gate line (`drive`, `gate`), and for integrator1 the booster output and the cascode gate (`boost`, `cascode`). The top cell joins them, so the loops bench can break each loop.
 
-The integrators bench now holds each state at the loop's mean operating point for D = 0.1, 0.5 and 0.9 with every real driver on the node, and runs b low and b high at each point. Schematic figures (`signoff sim signoff/cobcurrentsigma.toml integrators --corner C`):
+The integrators bench now holds each state at the loop's mean operating point for D = 0.1, 0.5 and 0.9 with every real driver on the node, and runs b low and b high at each point. Schematic figures (`signoff sim signoff/cobcurrentsigma.toml integrators --corner C`, the crossing from a copy of the crossings configuration with only that corner):
 
 | Corner | int1 worst (dB) | int2 worst (dB) | int1 leak, D = 0.1 / 0.5 / 0.9 (%) | int2 leak (%) |
 |---|---|---|---|---|
-| tt | 55.9 | 57.0 | 0.051 / 0.079 / 0.160 | 0.141 / 0.110 / 0.079 |
-| slow_cold | 56.6 | 57.9 | 0.022 / 0.044 / 0.148 | 0.128 / 0.089 / 0.044 |
-| fast_hot | 44.1 | 50.1 | 0.219 / 0.354 / 0.625 | 0.313 / 0.287 / 0.267 |
-| ss, -40 C, 1.32 V (crossing) | 61.4 | 59.3 | 0.018 / 0.032 / 0.085 | 0.109 / 0.074 / 0.034 |
+| tt | 54.9 | 56.1 | 0.067 / 0.096 / 0.179 | 0.157 / 0.126 / 0.095 |
+| slow_cold | 55.4 | 56.7 | 0.038 / 0.062 / 0.169 | 0.146 / 0.106 / 0.061 |
+| fast_hot | 43.8 | 49.7 | 0.236 / 0.372 / 0.646 | 0.327 / 0.301 / 0.281 |
+| ss, -40 C, 1.32 V | 60.6 | 58.6 | 0.027 / 0.041 / 0.093 | 0.117 / 0.082 / 0.042 |
 
-Every leak is positive. The tt row was run before the bench's last robustness changes (inductor holds and rshunt) and the others after them.
+Every leak is positive, including the crossing where the first cut read a negative one. The return loops (loops bench, Tian probe at each servo's output) have 67 deg of phase margin at tt, 68 deg at slow_cold and 65 deg at fast_hot, and integrator1's cascode loop 84 to 85 deg.
 
 Failures met on the way:
 
@@ -104,12 +104,13 @@ Failures met on the way:
 - **Mean point at -15 V at fast_hot.** A servo that drove the state from the error of the output current found a false operating point, and a bounded version of it failed to converge at all. Fix: the state is held by a source through 1e15 H at its replica level plus an offset, and the control section searches the offset by Newton steps (six at most, the post refuses an error above 0.1 nA).
 - **Operating point lost at slow_cold and in one step of six at tt.** A 1 S hold through a filter failed, and so did the inductor hold on its own in one search step at tt. Fix: `rshunt = 1e12` (1 pS a node, about 1e-6 of gm), after which every point converged at tt, slow_cold, fast_hot and the crossing.
 - **Integrator1 at 44.1 dB at fast_hot, D = 0.9 (aim 46 dB).** The leak grows from 0.22 % at D = 0.1 to 0.63 % at D = 0.9 with either b, as the state rises from 0.45 to 0.64 V. The drivers that grow with the state (gate tunnelling of the 11.6 um2 on the node and the input mirror's output at 0.9 uA) were not separated. Open.
-- **State 38 mV below the replica at RST release (tt, 0.3 uA).** The first cut released within 5 mV. The clamp switch (0.5u/2u) and the return servo's start-up during RST are the suspects, not traced. The loop settles within the 32 settling cycles.
-- **Modulator run of 8 min 42 s of CPU at tt** against 7 min 12 s for the first cut on the same deck, and a budget of 5 min. The run has as many time points as before (51,400). The cost follows the device count, which rose from 417 to 521, 124 of them in the two integrator copies that measure the output I-V. A step cap of 20 ns without the 2 ns breakpoints was no faster and stopped at fast_hot, 0.5 uA. Open.
+- **Return loop at 9.5 deg of phase margin (tt).** With two-high 4u/8u return devices the servo drove 128 um2 of gate, so the second pole sat below the crossover, and the Miller zero (return gm over the 0.34 pF capacitor) was close to it. The first loops run read 372 deg, because the capacitor hung on the servo's side of the probe and closed a loop of its own around the break. Fix: the capacitor moved to the gate line, single-unit return devices and servo loads, a 0.05 uA servo tail (six tail units for one) and 0.94 pF, which gave 67 deg at tt and a crossover near 155 kHz. The modulator had still counted correctly at tt with the 9.5 deg loop.
+- **State 37 mV below the replica at RST release (tt, 0.3 uA).** The first cut released within 5 mV. The clamp switch (0.5u/2u) and the return servo's start-up during RST are the suspects, not traced. The loop settles within the 32 settling cycles.
+- **Modulator run of 7 min 52 s of CPU at tt, 0.3 uA** against 7 min 12 s for the first cut on the same deck, and a budget of 5 min. The run has as many time points as before (51,400), so the cost follows the device count, which rose from 417 to about 510, of which the two integrator copies that measure the output I-V hold about 120 and the always-on reset replicas 56. A step cap of 20 ns without the 2 ns breakpoints was no faster and stopped with 'timestep too small' at fast_hot, 0.5 uA. Open.
 
 ## Crossings
 
-- **No DC gain at ss, -40 C, 1.32 V (first-cut integrators, `make crossings`, integrators bench only).** Both integrators read an in-phase gain of the wrong sign at 0.1 Hz (-1197 and -520), so their leak is negative there. The cause was not traced. The length-trimmed gds cancellation is the first suspect, because its trim was set where the gate current is larger. Open with the integrator rework.
+- **No DC gain at ss, -40 C, 1.32 V (first-cut integrators, `make crossings`, integrators bench only).** Both integrators read an in-phase gain of the wrong sign at 0.1 Hz (-1197 and -520), so their leak is negative there. The cause was not traced. The length-trimmed gds cancellation is the first suspect, because its trim was set where the gate current is larger. The second-cut integrators read a positive leak there and 60.6 and 58.6 dB (integrators bench alone, from a copy of the crossings configuration holding that corner only).
 
 ## Layout flow
 
