@@ -90,15 +90,46 @@ Earlier builds of this cut, from the same sizes, met the block rows but did not 
 
 ## Second cuts not yet in the cells
 
-These second cuts were built and run on their own, and none is in this revision.
+These second cuts were built and run on their own. The integrators in this revision follow the second of them (see "Integrators, second cut"), and the others are not in the cells.
 
 - **Integrators without the diode and its copy.** Gate tunnelling costs 0.165 nS/um2 at ff 85 C (13 nS for a 1u/80u stack against gm = 1.36 uS), so every 10 um2 on a state node adds 0.12 % of leak at fast_hot, while a 0.3 % sigma of the diode-to-copy ratio needs about 95 um2 per device. The cut that drops the diode and the copy leaves the MIM array (six 75u x 66.6u units for C1, two for C2, each under MIM.g), one 7.2 um2 output stack and the clamp on each state node. Integrator1's output is a regulated cascode (0.2 to 0.8 nS over corners against 9 to 20 nS for a plain 8u/4u cascode at 0.4 uA), and the reset current comes from a second replica at seven times the branch bias that is always on, so the replica line is never switched at release. Its bench operating point failed at slow_cold with the comparators as loads.
 - **Cascoded Figure 5 with the return input held on the state node.** Cascoding the state diode, the feedback copy and the output from the replica line puts their drains on one DC level, but the diode's cascode drain (the state node) moves +1 V/V while the copy's (the return's diode-connected input) moves about -0.45 V/V, and near the knee that gave leaks from -1.1 to +2.5 %. In the next cut an amplifier drives the PMOS return's gate line so that the return's input sits on the state node, integrator1's output cascode is regulated, the state devices are 0.2u/16u columns (9.6 um2 of gate on the node, about 0.022 % of leak per um2 at fast_hot), and the reset replica is always on. On a rewritten integrators bench (each state at the loop's mean for D = 0.1, 0.5 and 0.9, every real driver on the node) it read a worst of 54.6 dB (integrator1) and 56.9 dB (integrator2) at tt and 45.8 and 49.0 dB at fast_hot. The bench's mean-point search failed at slow_cold and at ss, -40 C, 1.32 V, and the modulator at fast_hot, 0.9 uA, stopped with 'timestep too small' on a deck without the 2 ns breakpoints. The two amplifiers are feedback amplifiers that the loops bench must then cover, and the change needs the architecture review before it replaces the first cut.
   - **Leak and offset under mismatch, not solved.** 36 samples at tt of that cut gave integrator1 a smallest leak over D of -0.30 % mean and 1.66 % sigma (21 negative), integrator2 +0.42 % and 1.68 %, and 9.4 nA sigma of offset at the first summing node (0.0094 of density). The 0.2u-wide state columns carry about 3 % of current mismatch between diode and return, and more gate area raises the fast_hot leak in proportion (0.022 % per um2). Swapping the diode and the copy from cycle to cycle, an architecture change, is the one way seen to a positive leak at 3 sigma. The cut also took a modulator run at tt to 17 min against the 5 min budget.
 
+## Integrators, second cut
+
+This cut is in the cells. Both integrators keep the lossless topology of Figure 5 of "Electronically tunable MOS-only current-mode high-order band-pass filters" (Section 2.1): state diode, feedback copy, PMOS return and a 1:1 output. The return's input is no longer a diode. A small NMOS-input servo (0.1 uA tail, Miller capacitor across the return input) drives the return's gate line so that the copy's drain sits on the state node. The copy then sees the diode's Vds and both return devices see the same Vsd, so the diode's gds is cancelled at every corner without a length trim. The other changes:
+
+- Every device is in the models' range. The diode, copy, output and replicas are columns of two 0.2u/8u, which leaves 9.6 um2 of state-device gate plus the servo's 2 um2 input on each state node.
+- Integrator1's output is a regulated cascode. The booster (0.5u/8u at 0.3 uA) holds the output device's drain 0.15 to 0.2 V below the state level, so that the cascode keeps its Vds on the second state node.
+- C1 is six and C2 two cap_cmim units of 75u x 66.6u (7.5 pF each, under MIM.g).
+- The reset clamp draws from a second replica at seven times the branch bias that is always on, so neither replica line is switched at RST release.
+- The cell ports gain the servo output and the return gate line (`drive`, `gate`), and for integrator1 the booster output and the cascode gate (`boost`, `cascode`). The top cell joins them, so the loops bench can break each loop.
+
+The integrators bench now holds each state at the loop's mean operating point for D = 0.1, 0.5 and 0.9 with every real driver on the node, and runs b low and b high at each point. Schematic figures (`signoff sim signoff/cobcurrentsigma.toml integrators --corner C`, the crossing from a copy of the crossings configuration with only that corner):
+
+| Corner | int1 worst (dB) | int2 worst (dB) | int1 leak, D = 0.1 / 0.5 / 0.9 (%) | int2 leak (%) |
+|---|---|---|---|---|
+| tt | 54.9 | 56.1 | 0.067 / 0.096 / 0.179 | 0.157 / 0.126 / 0.095 |
+| slow_cold | 55.4 | 56.7 | 0.038 / 0.062 / 0.169 | 0.146 / 0.106 / 0.061 |
+| fast_hot | 43.8 | 49.7 | 0.236 / 0.372 / 0.646 | 0.327 / 0.301 / 0.281 |
+| ss, -40 C, 1.32 V | 60.6 | 58.6 | 0.027 / 0.041 / 0.093 | 0.117 / 0.082 / 0.042 |
+
+Every leak is positive, including the crossing where the first cut read a negative one. The return loops (loops bench, Tian probe at each servo's output) have 67 deg of phase margin at tt, 68 deg at slow_cold and 65 deg at fast_hot, and integrator1's cascode loop 84 to 85 deg.
+
+Failures met on the way:
+
+- **Output device in triode behind the regulated cascode.** A 2u/2u booster held the output device's drain at 0.14 to 0.22 V, against a Vdsat near 0.3 V, and the output's transconductance fell to half at fast_hot. Fix: a 0.5u/8u booster, whose Vgs tracks the state level 0.15 to 0.2 V below it.
+- **Mean point at -15 V at fast_hot.** A servo that drove the state from the error of the output current found a false operating point, and a bounded version of it failed to converge at all. Fix: the state is held by a source through 1e15 H at its replica level plus an offset, and the control section searches the offset by Newton steps (six at most, the post refuses an error above 0.1 nA).
+- **Operating point lost at slow_cold and in one step of six at tt.** A 1 S hold through a filter failed, and so did the inductor hold on its own in one search step at tt. Fix: `rshunt = 1e12` (1 pS a node, about 1e-6 of gm), after which every point converged at tt, slow_cold, fast_hot and the crossing.
+- **Integrator1 at 44.1 dB at fast_hot, D = 0.9 (aim 46 dB).** The leak grows from 0.22 % at D = 0.1 to 0.63 % at D = 0.9 with either b, as the state rises from 0.45 to 0.64 V. The drivers that grow with the state (gate tunnelling of the 11.6 um2 on the node and the input mirror's output at 0.9 uA) were not separated. Open.
+- **Return loop at 9.5 deg of phase margin (tt).** With two-high 4u/8u return devices the servo drove 128 um2 of gate, so the second pole sat below the crossover, and the Miller zero (return gm over the 0.34 pF capacitor) was close to it. The first loops run read 372 deg, because the capacitor hung on the servo's side of the probe and closed a loop of its own around the break. Fix: the capacitor moved to the gate line, single-unit return devices and servo loads, a 0.05 uA servo tail (six tail units for one) and 0.94 pF, which gave 67 deg at tt and a crossover near 155 kHz. The modulator had still counted correctly at tt with the 9.5 deg loop.
+- **State 37 mV below the replica at RST release (tt, 0.3 uA, 21 mV at fast_hot).** The first cut released within 5 mV. The bias tree brings the branch bias up about 11 us after the supply ramp starts, the clamp then charges C1 at up to 47 mV/us, and the last 0.1 V is an exponential approach through the reset replica's seven diodes (C1 over their gm, about 4 to 6 us). At release, 26 us after the ramp, the state is still rising by 8 mV/us. The loop absorbs the offset (x1 = -1.7 units) within the 32 settling cycles. Open, because a longer hold costs run time and more reset diodes cost devices in every run.
+- **Modulator run of 7 min 52 s of CPU at tt, 0.3 uA** against 7 min 12 s for the first cut on the same deck, and a budget of 5 min. The run has as many time points as before (51,400), so the cost follows the device count, which rose from 417 to about 510, of which the two integrator copies that measure the output I-V hold about 120 and the always-on reset replicas 56. A step cap of 20 ns without the 2 ns breakpoints was no faster and stopped with 'timestep too small' at fast_hot, 0.5 uA. Open.
+
 ## Crossings
 
-- **No DC gain at ss, -40 C, 1.32 V (first-cut integrators, `make crossings`, integrators bench only).** Both integrators read an in-phase gain of the wrong sign at 0.1 Hz (-1197 and -520), so their leak is negative there. The cause was not traced. The length-trimmed gds cancellation is the first suspect, because its trim was set where the gate current is larger. Open with the integrator rework.
+- **No DC gain at ss, -40 C, 1.32 V (first-cut integrators, `make crossings`, integrators bench only).** Both integrators read an in-phase gain of the wrong sign at 0.1 Hz (-1197 and -520), so their leak is negative there. The cause was not traced. The length-trimmed gds cancellation is the first suspect, because its trim was set where the gate current is larger. The second-cut integrators read a positive leak there and 60.6 and 58.6 dB (integrators bench alone, from a copy of the crossings configuration holding that corner only).
 
 ## Layout flow
 
