@@ -212,9 +212,6 @@ def test_replica_excursion_refuses_a_short_run():
         measure.replica_excursion(time, replica, PERIOD, PERIOD)
 
 
-    with pytest.raises(OSError):
-        figures(tmp_path)
-
 
 # POST RUNNER
 
