@@ -25,6 +25,37 @@ xsource3_3 source3_2 in VDD VDD sg13_lv_pmos w=10u l=10u
 xdiodecascode in cascode inputdrain VDD sg13_lv_pmos w=20u l=2u ng=2 $ wide and short, weak inversion for a low Vsg
 xsourcecascode steer cascode outputdrain VDD sg13_lv_pmos w=20u l=2u ng=2
 
+* DUMMIES
+* The mirror pair's 18 units sit in a 3 x 7 grid with three dummies in its middle column,
+* inside a ring of dummies. Every dummy terminal is on VDD.
+xdummy1 VDD VDD VDD VDD sg13_lv_pmos w=10u l=10u
+xdummy2 VDD VDD VDD VDD sg13_lv_pmos w=10u l=10u
+xdummy3 VDD VDD VDD VDD sg13_lv_pmos w=10u l=10u
+xdummy4 VDD VDD VDD VDD sg13_lv_pmos w=10u l=10u
+xdummy5 VDD VDD VDD VDD sg13_lv_pmos w=10u l=10u
+xdummy6 VDD VDD VDD VDD sg13_lv_pmos w=10u l=10u
+xdummy7 VDD VDD VDD VDD sg13_lv_pmos w=10u l=10u
+xdummy8 VDD VDD VDD VDD sg13_lv_pmos w=10u l=10u
+xdummy9 VDD VDD VDD VDD sg13_lv_pmos w=10u l=10u
+xdummy10 VDD VDD VDD VDD sg13_lv_pmos w=10u l=10u
+xdummy11 VDD VDD VDD VDD sg13_lv_pmos w=10u l=10u
+xdummy12 VDD VDD VDD VDD sg13_lv_pmos w=10u l=10u
+xdummy13 VDD VDD VDD VDD sg13_lv_pmos w=10u l=10u
+xdummy14 VDD VDD VDD VDD sg13_lv_pmos w=10u l=10u
+xdummy15 VDD VDD VDD VDD sg13_lv_pmos w=10u l=10u
+xdummy16 VDD VDD VDD VDD sg13_lv_pmos w=10u l=10u
+xdummy17 VDD VDD VDD VDD sg13_lv_pmos w=10u l=10u
+xdummy18 VDD VDD VDD VDD sg13_lv_pmos w=10u l=10u
+xdummy19 VDD VDD VDD VDD sg13_lv_pmos w=10u l=10u
+xdummy20 VDD VDD VDD VDD sg13_lv_pmos w=10u l=10u
+xdummy21 VDD VDD VDD VDD sg13_lv_pmos w=10u l=10u
+xdummy22 VDD VDD VDD VDD sg13_lv_pmos w=10u l=10u
+xdummy23 VDD VDD VDD VDD sg13_lv_pmos w=10u l=10u
+xdummy24 VDD VDD VDD VDD sg13_lv_pmos w=10u l=10u
+xdummy25 VDD VDD VDD VDD sg13_lv_pmos w=10u l=10u
+xdummy26 VDD VDD VDD VDD sg13_lv_pmos w=10u l=10u
+xdummy27 VDD VDD VDD VDD sg13_lv_pmos w=10u l=10u
+
 * DARK CANCEL
 * The sink sits on the dark line of input_stage and hangs on the output drain, below the
 * cascode, so that the summing node swing never reaches it. The local chain runs at the
