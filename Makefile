@@ -16,14 +16,15 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 # Drawn cells from their klayout.db scripts. signoff builds nothing, so they come before any run.
-gds: build/gds/dac.gds
+gds: build/gds/dac.gds build/gds/input_mirror.gds
 
 build/gds/%.gds: layout/%.py cells/%.spice
 	$(KLAYOUT) -r $<
 
-# doc/dac_layout.png is generated from the GDS by layout/render.py.
-layout-image: build/gds/dac.gds
-	$(KLAYOUT) -r layout/render.py
+# doc/CELL_layout.png is generated from the GDS by layout/render.py.
+layout-image: gds
+	$(KLAYOUT) -rd cell=dac -r layout/render.py
+	$(KLAYOUT) -rd cell=input_mirror -r layout/render.py
 
 signoff: gds
 	signoff run $(CONFIG)

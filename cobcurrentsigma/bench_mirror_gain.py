@@ -18,10 +18,11 @@ def figures(folder):
     # A failed operating point falls back to a transient one with the input near a rail.
     if not 0.1 < level < 1.0:
         raise measure.MeasureError(f"mirror input at {level:.3f} V, no operating point")
-    if not 0.5 < output / photo < 1.5:
+    error = gain_error_pct(output, photo)
+    if not -50.0 < error < 50.0:
         raise measure.MeasureError(f"{output:.3g} A out against {photo:.3g} A in, no operating point")
     return {
-        "gain_error_pct": gain_error_pct(output, photo),
+        "gain_error_pct": error,
         "dark_na": 1e9 * dark,
         "input_level_v": level,
     }

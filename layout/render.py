@@ -3,8 +3,9 @@ import os
 import klayout.lay as lay
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-GDS = os.path.join(ROOT, "build", "gds", "dac.gds")
-PNG = os.path.join(ROOT, "doc", "dac_layout.png")
+CELL = globals().get("cell", "dac")
+GDS = os.path.join(ROOT, "build", "gds", f"{CELL}.gds")
+PNG = os.path.join(ROOT, "doc", f"{CELL}_layout.png")
 LAYERS = [("NWell", 31, 0x9fc5e8), ("Activ", 1, 0x38a838), ("GatPoly", 5, 0xd03030),
           ("Metal1", 8, 0x3060d0), ("Metal2", 10, 0xc08020), ("Metal3", 30, 0x8040c0),
           ("Metal4", 50, 0x20a0a0), ("Metal5", 67, 0x909090), ("TopMetal1", 126, 0xe0a0a0)]

@@ -1,7 +1,8 @@
 mirror_gain: full-scale gain of the input mirror at Iin = 0.9 uA, output at the summing-node level
 * The input stage is replaced by what it hangs on the mirror's input: the photodiode current
 * and the 25 nA dark sink on the dark line, whose diode is copied here from input_stage.
-* The photodiode current comes through an NMOS mirror, so its compliance ends near VSS.
+* The photodiode reaches the input through a common-gate device like the input stage's, so the
+* input has the stage's compliance and carries exactly the photodiode current.
 .option method=gear reltol=1e-4 itl1=1000 itl6=200 rshunt=1e12
 vdd vdd 0 {vdd}
 vrst rst 0 0
@@ -26,9 +27,10 @@ xdark_3 dark_2 dark dark_3 0 sg13_lv_nmos w=4u l=10u ng=2
 xdark_4 dark_3 dark 0 0 sg13_lv_nmos w=4u l=10u ng=2
 
 * PHOTODIODE
-iphoto vdd photoset 0.9u
-xphotodiode photoset photoset 0 0 sg13_lv_nmos w=10u l=10u
-xphotocopy photosink photoset 0 0 sg13_lv_nmos w=10u l=10u
+ipd photo 0 0.9u
+cpd photo 0 2p
+vgate gate 0 0.6
+xcommon photosink gate photo 0 sg13_lv_nmos w=10u l=1u
 vphoto in photosink 0
 
 xmirror vdd 0 in out dump rst ibias dark input_mirror
