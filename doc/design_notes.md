@@ -116,3 +116,20 @@ Figures of the DAC drawn and as a schematic, each from a single `signoff sim` ru
 | CPU time of that modulator run | `/usr/bin/time -v`, tt | 447 s | 462 s |
 
 Out2 sets the DAC's own row, with a sigma of 0.76 % extracted against 0.33 % for out1, because its single stack has a quarter of out1's gate area.
+
+## Input mirror layout
+
+The input mirror is drawn by `layout/input_mirror.py` (`make gds`), which follows the DAC script: each row of devices stands on its own tap strip, every terminal takes a Metal2 stub up to its net's Metal3 track in the channel above, nets met in more than one channel get a Metal4 column on the right, and the 2 pF hold capacitor stands beside the columns. The 18 units of the mirror pair fill a grid of three rows and seven columns, with the middle column and a ring around the grid as dummies (27 in all, every terminal on VDD, and listed in the schematic too). Every row of the grid holds one three-unit stack of each side, at columns chosen so that both sides have their centroid on the grid's centre:
+
+| Grid row | Columns 1 to 7 |
+|---|---|
+| top | O I O D I O I |
+| middle | O I I D O O I |
+| bottom | I O I D O I O |
+
+I is the diode side, O the source side and D a dummy. The two cascodes stand side by side in a row of their own. The cancel sink, the local diodes and the cascode feed are NMOS rows below the grid, and the cascode bias chain and the steering PMOS are rows above it. The first cut passed the kit's DRC and the LVS as drawn (75 devices, 8 ports), with 2,004 fF of extracted wiring and 49,226 um2 of cell, most of it taken by the four 32u/10u local diodes, one to a row.
+
+The mirror's own row (signoff/input_mirror.toml) is the full-scale gain error at Iin = 0.9 uA, with the output held at 0.55 V and judged against the photodiode current. Its bench (`tb/mirror_gain.sp`) copies from input_stage what hangs on the mirror's input: the dark line's diode, the 25 nA dark sink and a common-gate device between the photodiode and the input.
+
+- **Input current 11 % above its setting.** The first bench fed 0.9 uA through a simple NMOS mirror of 10u/10u units, and the mirror's input took 0.98 to 1.01 uA at slow_cold, with the copy's drain at 0.52 V. Fix: the photodiode current now reaches the input through a common-gate device, as in the input stage, so the input carries exactly the photodiode current and keeps the stage's compliance.
+- **Eight samples at once.** `signoff sim --samples 40` starts as many ngspice runs as the process has CPUs. Fix: we start mismatch runs under `taskset -c` with two CPUs, which gives two runs at a time.
