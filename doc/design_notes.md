@@ -133,3 +133,18 @@ The mirror's own row (signoff/input_mirror.toml) is the full-scale gain error at
 
 - **Input current 11 % above its setting.** The first bench fed 0.9 uA through a simple NMOS mirror of 10u/10u units, and the mirror's input took 0.98 to 1.01 uA at slow_cold, with the copy's drain at 0.52 V. Fix: the photodiode current now reaches the input through a common-gate device, as in the input stage, so the input carries exactly the photodiode current and keeps the stage's compliance.
 - **Eight samples at once.** `signoff sim --samples 40` starts as many ngspice runs as the process has CPUs. Fix: we start mismatch runs under `taskset -c` with two CPUs, which gives two runs at a time.
+
+Figures with the mirror drawn and as a schematic, each from a single `signoff sim` run of one bench at the corner named. The DAC is extracted in both columns, and the other blocks are schematics. The extracted netlist numbers its devices differently, so its mismatch samples are other draws than the schematic's.
+
+| Figure | Run | Schematic mirror | Extracted mirror |
+|---|---|---|---|
+| Mirror gain error, 3 sigma of 40 samples | `signoff/input_mirror.toml mirror_gain`, slow_cold | 0.64 % | 0.43 % |
+| Full-scale gain error, 3 sigma of 40 samples | `gain --samples 40`, slow_cold | -1.10 % | -1.05 % |
+| Input offset as density, 3 sigma of 40 samples | `gain --samples 40`, slow_cold | -0.00173 | -0.00190 |
+| Input loop phase margin | `input_loop`, slow_cold | 69.94 deg | 69.96 deg |
+| Common-gate headroom | `input_loop`, slow_cold | 174.5 mV | 174.5 mV |
+| Input noise, 10 Hz to 1 kHz, Iin = 0.9 uA | `noise`, slow_cold | 66.14 pA | 66.14 pA |
+| Ones-density error at 0.3 uA | `modulator --at iin=0.3u`, tt | 0.0031 | 0.0031 |
+| CPU time of that modulator run | `/usr/bin/time -v`, tt | 542 s | 658 s |
+
+The two modulator runs shared the machine with other simulations, so their CPU times compare only roughly.
