@@ -6,8 +6,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # GRID
 # Rows of the mirror pair, bottom to top, inside the dummy ring. I diode side, O source side,
-# D dummy. Each row holds one three-unit stack of each side. The column sums of both sides
-# are equal in every arrangement of the rows, so both centroids fall on the middle column.
+# D dummy. Each row holds one three-unit stack of each side, and over the three rows both
+# sides take the same column sum, so both centroids fall on the grid's centre.
 GRID = ["IOIDOIO",
         "OIIDOOI",
         "OIODIOI"]
