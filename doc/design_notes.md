@@ -160,3 +160,35 @@ Figures of the DAC drawn and as a schematic, each from a single `signoff sim` ru
 | CPU time of that modulator run | `/usr/bin/time -v`, tt | 447 s | 462 s |
 
 Out2 sets the DAC's own row, with a sigma of 0.76 % extracted against 0.33 % for out1, because its single stack has a quarter of out1's gate area.
+
+## Input mirror layout
+
+The input mirror is drawn by `layout/input_mirror.py` (`make gds`), which follows the DAC script: each row of devices stands on its own tap strip, every terminal takes a Metal2 stub up to its net's Metal3 track in the channel above, nets met in more than one channel get a Metal4 column on the right, and the 2 pF hold capacitor stands beside the columns. The 18 units of the mirror pair fill a grid of three rows and seven columns, with the middle column and a ring around the grid as dummies (27 in all, every terminal on VDD, and listed in the schematic too). Every row of the grid holds one three-unit stack of each side, at columns chosen so that both sides have their centroid on the grid's centre:
+
+| Grid row | Columns 1 to 7 |
+|---|---|
+| top | O I O D I O I |
+| middle | O I I D O O I |
+| bottom | I O I D O I O |
+
+I is the diode side, O the source side and D a dummy. The two cascodes stand side by side in a row of their own. The cancel sink, the local diodes and the cascode feed are NMOS rows below the grid, and the cascode bias chain and the steering PMOS are rows above it. The first cut passed the kit's DRC and the LVS as drawn (75 devices, 8 ports), with 2,004 fF of extracted wiring and 49,226 um2 of cell, most of it taken by the four 32u/10u local diodes, one to a row.
+
+The mirror's own row (signoff/input_mirror.toml) is the full-scale gain error at Iin = 0.9 uA, with the output held at 0.55 V and judged against the photodiode current. Its bench (`tb/mirror_gain.sp`) copies from input_stage what hangs on the mirror's input: the dark line's diode, the 25 nA dark sink and a common-gate device between the photodiode and the input.
+
+- **Input current 11 % above its setting.** The first bench fed 0.9 uA through a simple NMOS mirror of 10u/10u units, and the mirror's input took 0.98 to 1.01 uA at slow_cold, with the copy's drain at 0.52 V. Fix: the photodiode current now reaches the input through a common-gate device, as in the input stage, so the input carries exactly the photodiode current and keeps the stage's compliance.
+- **Eight samples at once.** `signoff sim --samples 40` starts as many ngspice runs as the process has CPUs. Fix: we start mismatch runs under `taskset -c` with two CPUs, which gives two runs at a time.
+
+Figures with the mirror drawn and as a schematic, each from a single `signoff sim` run of one bench at the corner named. The DAC is extracted in both columns, and the other blocks are schematics. The extracted netlist numbers its devices differently, so its mismatch samples are other draws than the schematic's.
+
+| Figure | Run | Schematic mirror | Extracted mirror |
+|---|---|---|---|
+| Mirror gain error, 3 sigma of 40 samples | `signoff/input_mirror.toml mirror_gain`, slow_cold | 0.64 % | 0.43 % |
+| Full-scale gain error, 3 sigma of 40 samples | `gain --samples 40`, slow_cold | -1.10 % | -1.05 % |
+| Input offset as density, 3 sigma of 40 samples | `gain --samples 40`, slow_cold | -0.00173 | -0.00190 |
+| Input loop phase margin | `input_loop`, slow_cold | 69.94 deg | 69.96 deg |
+| Common-gate headroom | `input_loop`, slow_cold | 174.5 mV | 174.5 mV |
+| Input noise, 10 Hz to 1 kHz, Iin = 0.9 uA | `noise`, slow_cold | 66.14 pA | 66.14 pA |
+| Ones-density error at 0.3 uA | `modulator --at iin=0.3u`, tt | 0.0031 | 0.0031 |
+| CPU time of that modulator run | `/usr/bin/time -v`, tt | 542 s | 658 s |
+
+The two modulator runs shared the machine with other simulations, so their CPU times compare only roughly.
