@@ -149,7 +149,8 @@ and found no serious fault. Cases 27 and 28 are that review's findings. Cases ma
        about 0.8 % of width mismatch each.
      - serious
      - Open. A diode-to-copy sigma of 0.3 % needs about 95 um2 per device, which costs 2.3 %
-       of leak in gate tunnelling at fast_hot.
+       of leak in gate tunnelling at fast_hot. The second-cut integrators carry 0.2u-wide
+       columns, and their leak under mismatch has not been run.
      - A 40-sample leak row at slow_cold and fast_hot (pending).
    * - 16
      - DC offset at the first summing node: the dark-bias cancellation gave 1.9 nA sigma
@@ -163,31 +164,33 @@ and found no serious fault. Cases 27 and 28 are that review's findings. Cases ma
      - The integrators bench holds each state at its replica level, the loop's operating point
        only at a density of 0.5, and leaves the input path and the DAC off the state node.
      - serious
-     - Open. A bench with the real drivers at D = 0.1, 0.5 and 0.9 was built and moved the
-       worst gain from the replica level to D = 0.9 (input mirror at 0.9 uA); its operating
-       point fails at slow_cold with the comparators as loads.
+     - Fixed. The bench holds each state at the loop's mean for D = 0.1, 0.5 and 0.9 with the
+       input path, the DAC cells, the bias sources, integrator1's output and the comparator on
+       the nodes, through an inductor hold whose offset a Newton search sets. Every point
+       converges at the three corners and at ss, -40 C, 1.32 V. The worst is D = 0.9.
      - ``integrators``.
    * - 18
      - 107 of 238 MOS instances lie outside the models' valid range (L 0.13 to 10 um, W 0.15 to
        10 um).
      - serious
-     - Open. Second cuts of the input path, the DAC with the bias tree and the integrators
-       are built from in-range units but are not yet in the cells.
+     - Fixed. Every MOS in the cells is in range, built from series stacks and parallel
+       copies of equal units, with ratios set by count.
      - Every bench on the rebuilt cells.
    * - 19
      - RST release dips the replica lines (integrator1 from 0.56 V to -0.05 V) for about
        4 us; they set the feedback cascodes and the comparator's threshold.
      - moderate
-     - Open. An always-on reset replica, joined to the state node by RST, leaves the line
-       unswitched.
-     - A replica excursion figure of the modulator bench (not built).
+     - Fixed. An always-on reset replica, joined to the state node by RST, leaves the line
+       unswitched. The lines move by less than 0.5 mV at every corner.
+     - ``integrator1_replica_release`` and ``integrator2_replica_release`` (within 10 mV).
    * - 20
      - Integrator1's output into the second state node is not cascoded; its conductance rises
        from 19 nS to 255 nS when the second state is low at fast_hot. An NMOS cascode there
        keeps only 21 to 45 mV at the second state's lowest excursion at fast_hot (reviewer's
        scratch simulation).
      - serious
-     - Open. A regulated cascode (0.2 to 0.8 nS) or a PMOS copy into the second node.
+     - Fixed. A regulated cascode, whose booster holds the output device's drain 0.15 to
+       0.2 V below the state level.
      - ``integrators`` with the second state swept over its excursion.
    * - 21
      - The comparator is an integrating PMOS pre-stage driving a tail-less NMOS latch, a
@@ -207,7 +210,7 @@ and found no serious fault. Cases 27 and 28 are that review's findings. Cases ma
    * - 23
      - MIM units of 75u x 90u (6,750 um2) break MIM.g (5,625 um2 per device).
      - moderate
-     - Open in the committed integrators. The second cut uses 75u x 66.6u units.
+     - Fixed. C1 is six and C2 two units of 75u x 66.6u (7.5 pF each).
      - DRC of the drawn core.
    * - 24
      - Integrators without the diode and the copy (proposed): the cell is no longer the lossless
@@ -215,13 +218,16 @@ and found no serious fault. Cases 27 and 28 are that review's findings. Cases ma
        The reviewer proposed keeping Figure 5 with a cascoded diode. On the real-driver bench two
        cascoded Figure 5 versions read 29.6 and 28.8 dB at fast_hot, D = 0.9.
      - serious
-     - Open. The choice stays with the next integrator cut.
+     - Figure 5 is kept, with the diode and the copy. A servo drives the PMOS return's gate
+       line so that the copy's drain sits on the state node, so the cancellation tracks every
+       corner without a cascode under the state. Worst gain 43.8 dB (integrator1, fast_hot,
+       D = 0.9). This is a change of architecture, reviewed in the cases below.
      - ``integrators`` on the real-driver bench at every corner.
    * - 25
      - Crossing ss, -40 C, 1.32 V: the first cut's integrators read a negative leak (gain
        -1197 and -520 at 0.1 Hz), so no DC gain.
      - serious
-     - Open, with the integrator rework.
+     - Fixed. The second-cut integrators read a positive leak there, 60.6 and 58.6 dB.
      - ``make crossings``.
    * - 26
      - DAC second cut (pin as the dominant pole, follower-driven line, servo on the reference
