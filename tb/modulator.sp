@@ -1,7 +1,9 @@
 modulator: whole IP from a supply ramp, 32 settling and 128 counted cycles
 .param iin=0.3u
 .param counted=128
-.option method=gear reltol=5e-4 trtol=3 vntol=1e-5 abstol=1e-11
+* rshunt puts 1 pS on every node. Without it the run at slow_cold, 0.9 uA, stopped with
+* 'timestep too small' after the integrators' return servos went in.
+.option method=gear reltol=5e-4 trtol=3 vntol=1e-5 abstol=1e-11 rshunt=1e12
 .param period=1.953125u
 .param trel={16*period+50n}
 .param tstop={trel+(33+counted)*period}

@@ -108,9 +108,9 @@ Modulator runs on this cut (`signoff sim signoff/cobcurrentsigma.toml modulator 
 | fast_hot | 0.3 uA | 0.0031 | 0.263 | 0.207 | -0.34 / -0.43 | 7 min 53 s |
 | fast_hot | 0.9 uA | 0.0094 | 0.525 | 0.182 | -0.41 / -0.49 | 8 min 7 s |
 | slow_cold | 0.3 uA | 0.0047 | 0.481 | 0.501 | -0.40 / -0.32 | 7 min 26 s |
-| slow_cold | 0.9 uA | stopped | | | | |
+| slow_cold | 0.9 uA | 0.0094 | 0.816 | 0.651 | -0.22 / +0.33 | 8 min 44 s |
 
-The runs at tt, 0.1 and 0.5 uA, fast_hot, 0.5 uA and slow_cold, 0.5 uA were not made.
+The slow_cold, 0.9 uA run is from the deck with `rshunt` (next list), and the others from the deck before it. The runs at tt, 0.1 and 0.5 uA, fast_hot, 0.5 uA and slow_cold, 0.5 uA were not made.
 
 Failures met on the way:
 
@@ -120,7 +120,7 @@ Failures met on the way:
 - **Integrator1 at 44.1 dB at fast_hot, D = 0.9 (aim 46 dB).** The leak grows from 0.22 % at D = 0.1 to 0.63 % at D = 0.9 with either b, as the state rises from 0.45 to 0.64 V. The drivers that grow with the state (gate tunnelling of the 11.6 um2 on the node and the input mirror's output at 0.9 uA) were not separated. Open.
 - **Return loop at 9.5 deg of phase margin (tt).** With two-high 4u/8u return devices the servo drove 128 um2 of gate, so the second pole sat below the crossover, and the Miller zero (return gm over the 0.34 pF capacitor) was close to it. The first loops run read 372 deg, because the capacitor hung on the servo's side of the probe and closed a loop of its own around the break. Fix: the capacitor moved to the gate line, single-unit return devices and servo loads, a 0.05 uA servo tail (six tail units for one) and 0.94 pF, which gave 67 deg at tt and a crossover near 155 kHz. The modulator had still counted correctly at tt with the 9.5 deg loop.
 - **State 37 mV below the replica at RST release (tt, 0.3 uA, 21 mV at fast_hot).** The first cut released within 5 mV. The bias tree brings the branch bias up about 11 us after the supply ramp starts, the clamp then charges C1 at up to 47 mV/us, and the last 0.1 V is an exponential approach through the reset replica's seven diodes (C1 over their gm, about 4 to 6 us). At release, 26 us after the ramp, the state is still rising by 8 mV/us. The loop absorbs the offset (x1 = -1.7 units) within the 32 settling cycles. Open, because a longer hold costs run time and more reset diodes cost devices in every run.
-- **Modulator stopped at slow_cold, 0.9 uA,** with 'timestep too small' naming iin at 161.16 us, 25 ns after a rising clock edge, inside the breakpoint window. The first-cut integrators passed this run. Not traced.
+- **Modulator stopped at slow_cold, 0.9 uA,** with 'timestep too small' naming iin at 161.16 us, 25 ns after a rising clock edge, inside the breakpoint window. The first-cut integrators passed this run. The cause was not traced. Fix: `rshunt = 1e12` in the modulator deck (1 pS a node), with which the run finished. The other runs in the table were not repeated with it.
 - **Modulator run of 7 min 52 s of CPU at tt, 0.3 uA** against 7 min 12 s for the first cut on the same deck, and a budget of 5 min. The run has as many time points as before (51,400), so the cost follows the device count, which rose from 417 to about 510, of which the two integrator copies that measure the output I-V hold about 120 and the always-on reset replicas 56. A step cap of 20 ns without the 2 ns breakpoints was no faster and stopped with 'timestep too small' at fast_hot, 0.5 uA. Open.
 
 ## Crossings
