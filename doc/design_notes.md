@@ -79,7 +79,7 @@ These second cuts were built and run on their own. The integrators in this revis
 
 ## Integrators, second cut
 
-This cut is in the cells. Both integrators keep the lossless topology of Figure 5 of "Electronically tunable MOS-only current-mode high-order band-pass filters" (Section 2.1): state diode, feedback copy, PMOS return and a 1:1 output. The return's input is no longer a diode. A small NMOS-input servo (0.1 uA tail, Miller capacitor across the return input) drives the return's gate line so that the copy's drain sits on the state node. The copy then sees the diode's Vds and both return devices see the same Vsd, so the diode's gds is cancelled at every corner without a length trim. The other changes:
+This cut is in the cells. Both integrators keep the lossless topology of Figure 5 of "Electronically tunable MOS-only current-mode high-order band-pass filters" (Section 2.1): state diode, feedback copy, PMOS return and a 1:1 output. The return's input is no longer a diode. A small NMOS-input servo (0.05 uA tail, 0.94 pF Miller capacitor across the return input) drives the return's gate line so that the copy's drain sits on the state node. The copy then sees the diode's Vds and both return devices see the same Vsd, so the diode's gds is cancelled at every corner without a length trim. The other changes:
 
 - Every device is in the models' range. The diode, copy, output and replicas are columns of two 0.2u/8u, which leaves 9.6 um2 of state-device gate plus the servo's 2 um2 input on each state node.
 - Integrator1's output is a regulated cascode. The booster (0.5u/8u at 0.3 uA) holds the output device's drain 0.15 to 0.2 V below the state level, so that the cascode keeps its Vds on the second state node.
@@ -117,9 +117,9 @@ Failures met on the way:
 - **Output device in triode behind the regulated cascode.** A 2u/2u booster held the output device's drain at 0.14 to 0.22 V, against a Vdsat near 0.3 V, and the output's transconductance fell to half at fast_hot. Fix: a 0.5u/8u booster, whose Vgs tracks the state level 0.15 to 0.2 V below it.
 - **Mean point at -15 V at fast_hot.** A servo that drove the state from the error of the output current found a false operating point, and a bounded version of it failed to converge at all. Fix: the state is held by a source through 1e15 H at its replica level plus an offset, and the control section searches the offset by Newton steps (six at most, the post refuses an error above 0.1 nA).
 - **Operating point lost at slow_cold and in one step of six at tt.** A 1 S hold through a filter failed, and so did the inductor hold on its own in one search step at tt. Fix: `rshunt = 1e12` (1 pS a node, about 1e-6 of gm), after which every point converged at tt, slow_cold, fast_hot and the crossing.
-- **Integrator1 at 44.1 dB at fast_hot, D = 0.9 (aim 46 dB).** The leak grows from 0.22 % at D = 0.1 to 0.63 % at D = 0.9 with either b, as the state rises from 0.45 to 0.64 V. The drivers that grow with the state (gate tunnelling of the 11.6 um2 on the node and the input mirror's output at 0.9 uA) were not separated. Open.
+- **Integrator1 at 43.8 dB at fast_hot, D = 0.9 (aim 46 dB).** The leak grows from 0.24 % at D = 0.1 to 0.65 % at D = 0.9 with either b, as the state rises from 0.45 to 0.64 V. The drivers that grow with the state (gate tunnelling of the 11.6 um2 on the node and the input mirror's output at 0.9 uA) were not separated. Open.
 - **Return loop at 9.5 deg of phase margin (tt).** With two-high 4u/8u return devices the servo drove 128 um2 of gate, so the second pole sat below the crossover, and the Miller zero (return gm over the 0.34 pF capacitor) was close to it. The first loops run read 372 deg, because the capacitor hung on the servo's side of the probe and closed a loop of its own around the break. Fix: the capacitor moved to the gate line, single-unit return devices and servo loads, a 0.05 uA servo tail (six tail units for one) and 0.94 pF, which gave 67 deg at tt and a crossover near 155 kHz. The modulator had still counted correctly at tt with the 9.5 deg loop.
-- **State 37 mV below the replica at RST release (tt, 0.3 uA, 21 mV at fast_hot).** The first cut released within 5 mV. The bias tree brings the branch bias up about 11 us after the supply ramp starts, the clamp then charges C1 at up to 47 mV/us, and the last 0.1 V is an exponential approach through the reset replica's seven diodes (C1 over their gm, about 4 to 6 us). At release, 26 us after the ramp, the state is still rising by 8 mV/us. The loop absorbs the offset (x1 = -1.7 units) within the 32 settling cycles. Open, because a longer hold costs run time and more reset diodes cost devices in every run.
+- **State 37 mV below the replica at RST release (tt, 0.3 uA, 21 mV at fast_hot, 91 mV at slow_cold).** The first cut released within 5 mV. The bias tree brings the branch bias up about 11 us after the supply ramp starts, the clamp then charges C1 at up to 47 mV/us, and the last 0.1 V is an exponential approach through the reset replica's seven diodes (C1 over their gm, about 4 to 6 us). At release, 26 us after the ramp, the state is still rising by 8 mV/us. The loop absorbs the offset (x1 = -1.7 units at tt, -4.2 at slow_cold) within the 32 settling cycles. Open, because a longer hold costs run time and more reset diodes cost devices in every run.
 - **Modulator stopped at slow_cold, 0.9 uA,** with 'timestep too small' naming iin at 161.16 us, 25 ns after a rising clock edge, inside the breakpoint window. The first-cut integrators passed this run. The cause was not traced. Fix: `rshunt = 1e12` in the modulator deck (1 pS a node), with which the run finished. The other runs in the table were not repeated with it.
 - **Modulator run of 7 min 52 s of CPU at tt, 0.3 uA** against 7 min 12 s for the first cut on the same deck, and a budget of 5 min. The run has as many time points as before (51,400), so the cost follows the device count, which rose from 417 to about 510, of which the two integrator copies that measure the output I-V hold about 120 and the always-on reset replicas 56. A step cap of 20 ns without the 2 ns breakpoints was no faster and stopped with 'timestep too small' at fast_hot, 0.5 uA. Open.
 
