@@ -107,6 +107,7 @@ Modulator runs on this cut (`signoff sim signoff/cobcurrentsigma.toml modulator 
 | fast_hot | 0.1 uA | 0.0016 | 0.368 | 0.202 | +0.30 / +0.40 | 8 min 13 s |
 | fast_hot | 0.3 uA | 0.0031 | 0.263 | 0.207 | -0.34 / -0.43 | 7 min 53 s |
 | fast_hot | 0.9 uA | 0.0094 | 0.525 | 0.182 | -0.41 / -0.49 | 8 min 7 s |
+| slow_cold | 0.1 uA | 0.0016 | 0.481 | 0.670 | -0.42 / -0.25 | 8 min 30 s |
 | slow_cold | 0.3 uA | 0.0047 | 0.481 | 0.501 | -0.40 / -0.32 | 7 min 26 s |
 | slow_cold | 0.9 uA | 0.0094 | 0.816 | 0.651 | -0.22 / +0.33 | 8 min 44 s |
 
