@@ -96,7 +96,7 @@ The integrators bench now holds each state at the loop's mean operating point fo
 | fast_hot | 43.8 | 49.7 | 0.236 / 0.372 / 0.646 | 0.327 / 0.301 / 0.281 |
 | ss, -40 C, 1.32 V | 60.6 | 58.6 | 0.027 / 0.041 / 0.093 | 0.117 / 0.082 / 0.042 |
 
-Every leak is positive, including the crossing where the first cut read a negative one. The return loops (loops bench, Tian probe at each servo's output) have 67 deg of phase margin at tt, 68 deg at slow_cold and 65 deg at fast_hot, and integrator1's cascode loop 84 to 85 deg.
+Every leak is positive, including the crossing where the first cut read a negative one. The return loops (loops bench, Tian probe at each servo's output) have 67 deg of phase margin at tt, 68 deg at slow_cold and 65 deg at fast_hot, and integrator1's cascode loop 84 to 85 deg. The startup bench reads 31.5 us at tt and 31.7 us at slow_cold. It times the bias currents only, so the servos' own start-up is shown by the modulator runs below, which start from a supply ramp.
 
 Modulator runs on this cut (`signoff sim signoff/cobcurrentsigma.toml modulator --corner C --at iin=X`, schematic, user CPU time of the run):
 
