@@ -103,6 +103,7 @@ Modulator runs on this cut (`signoff sim signoff/cobcurrentsigma.toml modulator 
 | Corner | Iin | density_error | int1_bias_ratio | int2_bias_ratio | Replica excursion 1 / 2 (mV) | CPU |
 |---|---|---|---|---|---|---|
 | tt | 0.3 uA | 0.0031 | 0.331 | 0.213 | -0.34 / -0.32 | 7 min 51 s |
+| tt | 0.5 uA | 0.0000 | 0.249 | 0.186 | -0.37 / -0.34 | 8 min 46 s |
 | tt | 0.9 uA | 0.0016 | 0.483 | 0.151 | -0.35 / -0.33 | 8 min 19 s |
 | fast_hot | 0.1 uA | 0.0016 | 0.368 | 0.202 | +0.30 / +0.40 | 8 min 13 s |
 | fast_hot | 0.3 uA | 0.0031 | 0.263 | 0.207 | -0.34 / -0.43 | 7 min 53 s |
@@ -111,7 +112,7 @@ Modulator runs on this cut (`signoff sim signoff/cobcurrentsigma.toml modulator 
 | slow_cold | 0.3 uA | 0.0047 | 0.481 | 0.501 | -0.40 / -0.32 | 7 min 26 s |
 | slow_cold | 0.9 uA | 0.0094 | 0.816 | 0.651 | -0.22 / +0.33 | 8 min 44 s |
 
-The slow_cold, 0.9 uA run is from the deck with `rshunt` (next list), and the others from the deck before it. The runs at tt, 0.1 and 0.5 uA, fast_hot, 0.5 uA and slow_cold, 0.5 uA were not made.
+The runs at slow_cold, 0.9 uA, and tt, 0.5 uA, are from the deck with `rshunt` (next list), and the others from the deck before it. The runs at tt, 0.1 uA, fast_hot, 0.5 uA and slow_cold, 0.5 uA were not made.
 
 Failures met on the way:
 
