@@ -34,7 +34,7 @@ benches:
 
 # Block benches at the crossings of the ranges; the table is build/crossings/spec/table.md.
 crossings: setup
-	signoff sim crossings/crossings.toml integrators gain noise input_loop modulator --out build/crossings
+	signoff sim crossings/crossings.toml integrators gain noise input_loop loops startup modulator --out build/crossings
 
 clean:
 	rm -rf build
