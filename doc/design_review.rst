@@ -256,3 +256,73 @@ and found no serious fault. Cases 27 and 28 are that review's findings. Cases ma
      - minor
      - Open. A second figure for the settling before release. The locked row stays as it is.
      - ``startup``.
+
+Review of the second-cut integrators
+------------------------------------
+
+The integrators' second cut (a servo on the PMOS return's gate line, a regulated output cascode
+on integrator1, always-on reset replicas) is a change of architecture. It was read by one
+reviewer with only the specification, the plan, the netlists and the benches, who ran eight
+single-corner scratch simulations on a copy (state sweeps, the servo's loop gain with the state
+held and free, a release transient, one-sigma mismatch shifts at tt, and one modulator run at
+fast_hot, 0.9 uA). The nominal cancellation (leak 0.04 to 0.19 % over corners), the servo's
+systematic offset (under 0.5 nA at the first summing node), the booster loop (68 to 86 degrees)
+and the headroom of the return and the clamp were found sound. The cases below are open and
+stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 32 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 29
+     - The return servo's phase margin falls with the state current: 65 degrees at the branch
+       bias (299 nA) but 45.5 at 92 nA, 32 at 61 nA and 2.7 at 37 nA at fast_hot, and 33 at
+       48 nA at slow_cold. With integrator1's state held at 24 nA (bias use 0.92, inside the
+       row) the servo limit-cycles at 111 kHz, and the return swings from 0.2 to 68 nA. The
+       loops bench holds each state at its replica level, so it reads only the 65 degree case.
+       No modulator run reached that region (integrator1 stayed between 266 and 517 nA in the
+       reviewer's fast_hot, 0.9 uA run).
+     - serious
+     - Open. Compensate the servo for the lowest state current that the bias-use row allows
+       (a unity-gain frequency at least four times lower), or run a matched floor current
+       through both the copy and the return, and have ``loops`` hold each state at 0.2 and
+       1.8 times its branch bias at every corner.
+     - ``loops`` with the states held at their extremes (not built).
+   * - 30
+     - Mismatch of the 0.2u-wide state columns, from one-sigma shifts at tt: 7.7 nA sigma of
+       DC offset at the first summing node (0.0077 of density, 0.023 at 3 sigma, against the
+       plan's 0.0025 for everything besides the counting window) and about 2.2 % of leak sigma
+       (33 dB at one sigma, half the parts with a negative leak). The first cut's offset sigma
+       was 3.7 nA.
+     - serious
+     - Open. Static widening conflicts with the gate-current limit (about 0.022 % of leak per
+       um2 at fast_hot). Swapping the diode with the copy and the two return devices each
+       period would move the mismatch out of the band; it is a further change of architecture.
+     - 40-sample leak and offset rows (pending).
+   * - 31
+     - Integrator1's regulated cascode holds the output device's drain at the booster's Vgs,
+       which does not follow the state. At fast_hot the drain sits at 0.302 V against a
+       0.520 V state, the output column is in triode above 0.13 uA, and the output gives
+       278 nA for a 299 nA state, with an incremental copy gain of 0.78 at the branch bias
+       (0.98 at slow_cold). This moves k1 by about 20 % over corners besides the spread of
+       gm1, and the bias-use figure, read from this output's I-V, under-reads the diode's
+       peak (0.528 read where the diode reached 0.73 above its bias).
+     - moderate
+     - Open. A booster referenced to the state, so the output's drain follows it, and the
+       bias use read from the diode's own I-V.
+     - ``integrators`` lag and gain figures; the modulator's bias-use figures.
+   * - 32
+     - The first state is not settled at RST release: 26.6 mV below its replica at fast_hot,
+       0.9 uA (x1 = -1.2), and -37, -21 and -91 mV in the integrators' own runs at tt,
+       fast_hot and slow_cold. The bias line is up about 25 us after the supply starts, the
+       servo holds the return off until about 20 us, and the clamp settles with a time constant
+       near 5.6 us. The loop absorbs the offset within the 32 settling cycles.
+     - minor
+     - Open. A longer RST hold (at least 50 us), stated in the datasheet, or the offset at
+       release printed as a row.
+     - ``modulator`` (prints ``int1_release_offset_mv``).
