@@ -75,8 +75,8 @@ make gds          # drawn cells into build/gds/, which every sign-off run needs 
 |---|---|
 | `input_stage` | regulated cascode holding IIN at 0.11 to 0.27 V, with a 25 nA dark bias that keeps its loop alive at Iin = 0 |
 | `input_mirror` | cascoded PMOS 1:1 mirror (nine 10u/10u units a side), dark-bias cancellation on the input stage's dark line, output dumped during RST |
-| `integrator1` | lossless integrator on 45 pF: state diode, feedback mirror returning the diode current, 1:1 output from the state node |
-| `integrator2` | the same topology on 15 pF, with a replica output that sets the comparator's threshold |
+| `integrator1` | lossless integrator on 45 pF (six 7.5 pF MIM units): state diode, feedback copy and PMOS return, whose gate line a small servo drives so that the copy's drain sits on the state node; 1:1 output through a regulated cascode; always-on reset replica at seven times the branch bias |
+| `integrator2` | the same topology on 15 pF (two units) with a plain output into the comparator, and a replica output that sets the comparator's threshold |
 | `dac` | array of 10u/10u NMOS units: a cascoded reference whose pin drives the gate line through a follower, a servo that holds the reference drain at the cell's, cascoded steering cells; out1 sinks Iref when b = 1, out2 sinks Iref/4 when b = 0 |
 | `comparator` | double-tail comparator: PMOS diode loads, integrating PMOS pre-stage, tail-less NMOS latch of StrongARM form and NOR SR latch cleared by RST (the deviation from a plain StrongARM is in the design review) |
 | `retiming_latch` | static latch open while CLK is low, b forced to 0 by RST, DOUT buffer |
@@ -85,21 +85,25 @@ make gds          # drawn cells into build/gds/, which every sign-off run needs 
 
 ## Layout
 
-The DAC is the one drawn cell so far. `layout/dac.py` places the kit's PCells and every wire itself, with the 10u/10u units in a common-centroid array inside a ring of dummies. Its own configuration, `signoff/dac.toml`, runs the kit's DRC, LVS and Magic extraction and holds the cell to one row, the full-scale gain error of both outputs at slow_cold (3 sigma of 40 samples, within +-3 %). The models configuration simulates the extracted DAC in every bench. The integrators and the input mirror are still schematics.
+The DAC and the input mirror are drawn. Each has one klayout.db script under `layout/` that places the kit's PCells in rows, in the order the script lists, and wires every net itself on its own Metal3 track in the channel above each row, with Metal4 columns between rows. The script reads each device's size and nets from the cell's SPICE file. The DAC's 10u/10u units form a common-centroid array inside a ring of dummies (reference and out1 as a checkerboard, out2 and the ID2/2 stack on the middle rows), and the mirror's 18 units form a 3 x 7 common-centroid grid with a dummy column and a dummy ring. The dummies are in the schematics too.
 
-![DAC layout](doc/dac_layout.png)
+Each drawn cell has a configuration of its own (`signoff/dac.toml`, `signoff/input_mirror.toml`) that runs the kit's DRC, netgen LVS and Magic capacitance extraction, and holds the extracted cell to one row, its full-scale gain error at slow_cold (3 sigma of 40 samples, within +-3 %). The DAC's configuration also plants a layout fault (the capacitors' via stacks left out), which LVS catches. The models configuration simulates both cells extracted in every bench. The integrators are not drawn yet. `signoff/schematic.toml` keeps the typical density row on the schematics of every cell.
+
+| DAC | Input mirror |
+|---|---|
+| ![DAC layout](doc/dac_layout.png) | ![Input mirror layout](doc/input_mirror_layout.png) |
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit per block |
-| `layout/` | klayout.db scripts of the drawn cells, and `render.py`, which generates `doc/dac_layout.png` (`make layout-image`) |
+| `layout/` | klayout.db scripts of the drawn cells, and `render.py`, which generates the layout pictures in `doc/` (`make layout-image`) |
 | `tb/` | the sign-off benches (`modulator`, `integrators`, `noise`, `gain`, `input_loop`, `loops`, `startup`) and the DAC's own `dac_gain`; `tb/blocks/` holds block benches with their own configurations |
 | `crossings/` | the configuration of the crossing corners, outside the sign-off |
 | `cobcurrentsigma/` | measurement code that turns the benches' waveforms into figures |
 | `tests/` | tests of that code |
-| `signoff/` | the configurations (the whole IP and the drawn DAC), the copy of the locked limits and the pending list |
+| `signoff/` | the configurations (the whole IP, each drawn cell, and the schematic-only density row), the copy of the locked limits and the pending list |
 | `doc/` | design review and design notes |
 
 The Python packages are numpy (2.0 or later, for `np.trapezoid`), scipy, matplotlib and pytest from PyPI.
