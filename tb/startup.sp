@@ -2,7 +2,9 @@ startup: DAC and bias tree from a supply ramp, IREF from a source with complianc
 
 .param ramp=1u cpin=1p
 .param hold=31.25u
-.option method=gear gmin=1e-15
+* The 1 pS shunts keep the slow_cold run of the second-cut integrators from stopping with
+* 'timestep too small' at 12.7 us, as the tree's lines come up.
+.option method=gear gmin=1e-15 rshunt=1e12
 
 * SUPPLY, REFERENCE AND RESET
 * RST rises with the supply and falls 16 clock periods after the supply is final, as
