@@ -18,7 +18,7 @@ test: setup
 # Drawn cells from their klayout.db scripts. signoff builds nothing, so they come before any run.
 gds: build/gds/dac.gds build/gds/input_mirror.gds
 
-build/gds/%.gds: layout/%.py cells/%.spice
+build/gds/%.gds: layout/%.py layout/rows.py cells/%.spice
 	$(KLAYOUT) -r $<
 
 # doc/CELL_layout.png is generated from the GDS by layout/render.py.

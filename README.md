@@ -85,7 +85,7 @@ make gds          # drawn cells into build/gds/, which every sign-off run needs 
 
 ## Layout
 
-The DAC and the input mirror are drawn. Each has one klayout.db script under `layout/` that places the kit's PCells in rows, in the order the script lists, and wires every net itself on its own Metal3 track in the channel above each row, with Metal4 columns between rows. The script reads each device's size and nets from the cell's SPICE file. The DAC's 10u/10u units form a common-centroid array inside a ring of dummies (reference and out1 as a checkerboard, out2 and the ID2/2 stack on the middle rows), and the mirror's 18 units form a 3 x 7 common-centroid grid with a dummy column and a dummy ring. The dummies are in the schematics too.
+The DAC and the input mirror are drawn. Each has one short klayout.db script under `layout/` that lists its rows of devices, bottom to top, and hands them to `layout/rows.py`, which places the kit's PCells in that order and wires every net itself on its own Metal3 track in the channel above each row, with Metal4 columns between rows. Each device's size and nets are read from the cell's SPICE file. The DAC's 10u/10u units form a common-centroid array inside a ring of dummies (reference and out1 as a checkerboard, out2 and the ID2/2 stack on the middle rows), and the mirror's 18 units form a 3 x 7 common-centroid grid with a dummy column and a dummy ring. The dummies are in the schematics too.
 
 Each drawn cell has a configuration of its own (`signoff/dac.toml`, `signoff/input_mirror.toml`) that runs the kit's DRC, netgen LVS and Magic capacitance extraction, and holds the extracted cell to one row, its full-scale gain error at slow_cold (3 sigma of 40 samples, within +-3 %). The DAC's configuration also plants a layout fault (the capacitors' via stacks left out), which LVS catches. The models configuration simulates both cells extracted in every bench. The integrators are not drawn yet. `signoff/schematic.toml` keeps the typical density row on the schematics of every cell.
 
