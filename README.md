@@ -15,32 +15,37 @@ Here b is the latched decision (1 steers the DAC's first output into s1), ID2 = 
 
 ## Results
 
-Schematic figures, from `build/signoff/cobcurrentsigma/spec/table.md` of a whole `signoff run signoff/cobcurrentsigma.toml`, run by `.ci/run` with an empty HOME on a clean clone of commit dc59150 (verdict SIGNOFF OPEN). The DAC and the bias tree are their second cut, built from in-range units; the input path and the integrators are the first cut. No layout is drawn yet, so no row is on an extracted netlist. Open rows stand in `signoff/pending` with their reasons. The margin is the worst figure's distance from its limit.
+Figures from a whole `.ci/run` with an empty HOME on a clean clone of commit 878dcc9 (every configuration in `signoff/`, CI exit 0). The models configuration (`signoff/cobcurrentsigma.toml`, verdict SIGNOFF OPEN) simulates the DAC and the input mirror from their extracted layouts and every other cell from its schematic, so its figures are in the mixed column. The schematic column is filled where a run used every cell's schematic. The margin is the worst figure's distance from its limit. Open rows stand in `signoff/pending` with their reasons.
 
-| Row | Limit | Worst | Where | Margin | Status |
-|---|---|---|---|---|---|
-| Ones-density error at 0.3 uA, 128 cycles after 32, typical | at most 0.015 | 0.0031 | tt | 0.0119 | met on the schematic |
-| Ones-density error at 0.3 uA, every corner | at most 0.025 | 0.0109 | slow_cold | 0.0141 | met on the schematic |
-| First integrator's peak state current over its bias, 0.1 to 0.9 uA | at most 1 | 0.805 | slow_cold, 0.9 uA | 0.195 | met on the schematic |
-| Second integrator's peak state current over its bias, 0.1 to 0.9 uA | at most 1 | 0.538 | slow_cold, 0.9 uA | 0.462 | met on the schematic |
-| Input stage's loop phase margin, 2 pF photodiode | at least 45 deg | 62.3 deg | fast_hot | 17.3 deg | met on the schematic |
-| Phase margin of the DAC's feedback loops, IREF pin 1 and 10 pF | at least 45 deg | 69.0 deg | fast_hot | 24.0 deg | met on the schematic |
-| Start-up of the DAC outputs and branch biases, ramps of 1 us and 1 ms | at most 50 us | 35.6 us | fast_hot | 14.4 us | met on the schematic (includes the 31.25 us RST hold) |
-| DC current gain of the first integrator | at least 40 dB | 40.8 dB | fast_hot | 0.8 dB | met on the schematic |
-| DC current gain of the second integrator | at least 40 dB | 38.9 dB | fast_hot | -1.1 dB | missed on the schematic |
-| Input-referred noise, 10 Hz to 1 kHz (.noise estimate) | at most 150 pA | 65.0 pA | slow_cold | 85 pA | met on the schematic |
-| Full-scale gain error, 3 sigma of 40 samples | within +-3 % | 1.08 % | slow_cold | 1.92 % | met on the schematic |
-| Supply power at 0.1, 0.5 and 0.9 uA | at most 90 uW | 17.2 uW | tt, 0.9 uA | 72.8 uW | met on the schematic |
-| Peak SNDR in a 1 kHz band, model | at least 56 dB | | | | open: no model yet |
-| Model against transistors, ones-density at 0.3 uA | at most 0.015 | | | | open: no model yet |
-| Common-gate headroom of the input stage (project row) | at least 50 mV | 86.8 mV | slow_cold | 36.8 mV | met on the schematic |
-| Peak SNDR, stretch | at least 62 dB | | | | not measured |
-| First integrator's DC gain, stretch | at least 50 dB | 40.8 dB | fast_hot | -9.2 dB | missed (printed only) |
-| Second integrator's DC gain, stretch | at least 50 dB | 38.9 dB | fast_hot | -11.1 dB | missed (printed only) |
+| Row | Limit | Schematic | DAC and mirror extracted, the rest schematic | Where | Margin | Status |
+|---|---|---|---|---|---|---|
+| Ones-density error at 0.3 uA, 128 cycles after 32, typical | at most 0.015 | 0.0031 (`signoff/schematic.toml`) | 0.0031 | tt | 0.0119 | met |
+| Ones-density error at 0.3 uA, every corner | at most 0.025 | | 0.0109 | fast_hot | 0.0141 | met |
+| First integrator's peak state current over its bias, 0.1 to 0.9 uA | at most 1 | | 0.746 | slow_cold, 0.9 uA | 0.254 | met |
+| Second integrator's peak state current over its bias, 0.1 to 0.9 uA | at most 1 | | 0.569 | slow_cold, 0.9 uA | 0.431 | met |
+| Input stage's loop phase margin, 2 pF photodiode | at least 45 deg | | 68.0 deg | tt | 23.0 deg | met |
+| Phase margin of the feedback amplifiers (DAC line and servo, integrators' return servos and cascode booster), IREF pin 1 and 10 pF | at least 45 deg | | 57.5 deg | fast_hot | 12.5 deg | met, with the states at their replica levels (design review, case 29) |
+| Start-up of the DAC outputs and branch biases, ramps of 1 us and 1 ms | at most 50 us | | 33.7 us | slow_cold | 16.3 us | met (includes the 31.25 us RST hold) |
+| DC current gain of the first integrator, worst of D = 0.1, 0.5, 0.9 | at least 40 dB | | 43.9 dB | fast_hot, D = 0.9 | 3.9 dB | met |
+| DC current gain of the second integrator | at least 40 dB | | 49.7 dB | fast_hot | 9.7 dB | met |
+| Input-referred noise at 0.5 uA, 10 Hz to 1 kHz (.noise estimate) | at most 150 pA | | 93.3 pA | slow_cold | 56.7 pA | met |
+| Full-scale gain error, 3 sigma of 40 samples | within +-3 % | | -0.95 % | slow_cold | 2.05 % | met |
+| Supply power at 0.1, 0.5 and 0.9 uA | at most 90 uW | | 22.6 uW | tt, 0.9 uA | 67.4 uW | met |
+| Peak SNDR in a 1 kHz band, model | at least 56 dB | | | | | open: no model yet |
+| Model against transistors, ones-density at 0.3 uA | at most 0.015 | | | | | open: no model yet |
+| Common-gate headroom of the input stage (project row) | at least 50 mV | | 174.5 mV | slow_cold | 124.5 mV | met |
+| Density shift from the input path's offset, 3 sigma of 40 samples (project row) | within +-0.005 | | -0.0015 | slow_cold | 0.0035 | met |
+| Input-referred noise at 0.1 and 0.9 uA (project row) | at most 150 pA | | 96.6 pA | slow_cold, 0.9 uA | 53.4 pA | met |
+| Replica line's move through RST release, integrator1 / integrator2 (project rows) | within +-10 mV | | -2.65 / -2.18 mV | tt, 0.5 uA | 7.3 mV | met |
+| DAC's own full-scale gain error, 3 sigma of 40 samples (`signoff/dac.toml`) | within +-3 % | | 2.51 % (DAC extracted) | slow_cold | 0.49 % | met |
+| Input mirror's own full-scale gain error, 3 sigma of 40 samples (`signoff/input_mirror.toml`) | within +-3 % | | 0.43 % (mirror extracted) | slow_cold | 2.57 % | met |
+| Peak SNDR, stretch | at least 62 dB | | | | | not measured |
+| First integrator's DC gain, stretch | at least 50 dB | | 43.9 dB | fast_hot | -6.1 dB | missed (printed only) |
+| Second integrator's DC gain, stretch | at least 50 dB | | 49.7 dB | fast_hot | -0.3 dB | missed (printed only) |
 
-The modulator bench also prints each replica line's largest move through RST release. On the first-cut integrators it is far outside the plan's 10 mV (for example -592 and -365 mV at fast_hot, 0.3 uA, from a single-bench run), and that row comes with the integrators that hold it.
+The DAC and the input mirror pass the kit's DRC and LVS in their own configurations, and the DAC's planted layout fault (its capacitors' via stacks left out) and the input stage's planted circuit fault (compensation left out) are both caught. The block benches also ran once at seven crossings of the ranges on the schematics (`doc/crossings.md`), where every block row is met.
 
-The whole `.ci/run` took 855 s for the sign-off on 8 cores and 99 min 41 s of CPU in all (user time of every child, as CI prints it). The twelve modulator runs, of 4.5 to 5.3 minutes each, make most of it.
+The whole `.ci/run` took 213 min of CPU (user time of every child, as CI prints it) and 28 min of wall time on 8 cores, with the four configurations running side by side. That is over the 150 min of CPU allowed, and stands in `signoff/pending`: the thirteen modulator runs take about 8 min each.
 
 ## Sign-off
 

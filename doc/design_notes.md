@@ -217,5 +217,5 @@ The integrators, the input path and the drawn DAC and input mirror were built ap
 - **Start-up bench stopped at slow_cold, 12.7 us, 'timestep too small' on the reference's source node.** Each part's own start-up run had passed. Fix: 1 pS shunts on every node (`rshunt = 1e12`, as the integrators and modulator decks have), after which the slow_cold run gave 33.7 us. A 20 ns step cap was tried beside it and was slower; it was stopped before it finished.
 - **The planted input-stage fault was not run** ('no [[fault]] is listed'). Merging the two sets of replica-release rows cut the `[[fault]]` entry out of the models configuration. Fix: the entry is back, and the rows are one pair at 0.1, 0.3, 0.5 and 0.9 uA.
 - **Input noise rose from about 60 to 93 pA (slow_cold)** with the second-cut integrators in the noise bench, against 150 pA. The contributions were not separated; the narrow state columns and the return servo are the suspects.
-- **CI took 232 min of CPU against 150 min**, with the crossings and a review's simulations sharing the machine. The twelve modulator runs took about 21 min of wall time each on the loaded machine, the startup bench about 8 min a corner, the integrators bench about 6 min a corner.
+- **CI took 232 min of CPU against 150 min**, with the crossings and a review's simulations sharing the machine, and 213 min on the otherwise idle machine (commit 878dcc9). Open. The twelve modulator runs took about 21 min of wall time each on the loaded machine, the startup bench about 8 min a corner, the integrators bench about 6 min a corner.
 - **The crossings' 512-cycle modulator run ran out of signoff's 30-minute limit** on the same loaded machine. Its bench now allows 120 minutes.
