@@ -255,8 +255,9 @@ and found no serious fault. Cases 27 and 28 are that review's findings. Cases ma
        (1 pF) and 24.3 us (10 pF) at slow_cold, so the margin to release (6.9 us) is not shown.
      - minor
      - Open. The bench now prints ``settle_unswitched_us``. On the second-cut integrators it reads
-       31.26 us at every corner, because both integrators' branch biases still move by more
-       than 1 % at release, so the margin before release is not shown yet.
+       31.26 us at every corner, because the input mirror's bias current still moves by more
+       than 1 % at release (the others settle by 28.6 to 29.4 us at slow_cold), so the margin
+       before release is not shown yet.
      - ``startup``.
 
 Review of the second-cut integrators
