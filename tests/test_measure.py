@@ -212,7 +212,6 @@ def test_replica_excursion_refuses_a_short_run():
         measure.replica_excursion(time, replica, PERIOD, PERIOD)
 
 
-
 # POST RUNNER
 
 def test_post_main_prints_and_fails_plainly(tmp_path, monkeypatch, capsys):
