@@ -22,7 +22,8 @@ xdac VDD VSS IREF line line servo servo s1 s2 VDD b bb RST ib_dac ib_servo half 
 xbias VDD VSS line RST ib_int1 ib_int2 s2 half ib_stage ib_mirror ib_dac line ib_servo bias
 
 * WIRE LOADS
-* Estimates for routing between blocks, replaced by extraction once the core is drawn.
+* Estimates for the routing between blocks. The top cell is not drawn, so they stay when
+* the drawn cells are simulated from their extracted netlists.
 cw1 s1 VSS 20f
 cw2 s2 VSS 20f
 cw3 cgdrain VSS 10f
