@@ -8,8 +8,8 @@ xmirror VDD VSS cgdrain s1 VSS RST ib_mirror ib_stage input_mirror
 * LOOP FILTER
 * Each return servo's output and the return gate line, and integrator1's booster output and
 * its output cascode's gate, are joined here so that a bench can break each loop.
-xi1 VDD VSS s1 s2 RST ib_int1 drive1 drive1 boost1 boost1 integrator1
-xi2 VDD VSS s2 cmpp cmpn RST ib_int2 drive2 drive2 integrator2
+xi1 VDD VSS s1 s2 RST CLK ib_int1 drive1 drive1 boost1 boost1 integrator1
+xi2 VDD VSS s2 cmpp cmpn RST CLK ib_int2 drive2 drive2 integrator2
 
 * DECISION
 xcmp VDD VSS cmpp cmpn CLK RST q qb comparator

@@ -1,7 +1,6 @@
 * Second lossless integrator, the topology of integrator1 on 15 pF. Its output and a
 * replica of its branch bias sink from the comparator's two diode loads.
-.subckt integrator2 VDD VSS in out ref rst ibias drive gate
-
+.subckt integrator2 VDD VSS in out ref rst clk ibias drive gate
 * BRANCH BIAS
 * Every PMOS source on ibias is the same stack of two 4u/8u, so ratios are counts.
 xmba mb ibias VDD VDD sg13_lv_pmos w=4u l=8u        $ 0.3 uA sunk by the bias tree
@@ -13,20 +12,76 @@ xmrsb rep ibias mrs VDD sg13_lv_pmos w=4u l=8u
 xmra rep rep mr VSS sg13_lv_nmos w=0.2u l=8u        $ as the state diode, gives the state's level
 xmrb mr rep VSS VSS sg13_lv_nmos w=0.2u l=8u
 
+* EXCHANGE PHASES
+* Phase a (clk high) switches are on while clkn is low, phase b (clk low) while clkp is low.
+xcia clkn clk VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xcib clkn clk VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xcoa clkp clkn VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xcob clkp clkn VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+
 * STATE NODE
-* The diode, the copy and the output are columns of two 0.2u/8u (W/L 1/80, gm/ID near 5
-* for class A over the swing). Their gates are the only large gate area on the node, 9.6 um2,
-* because gate current at ff 85 C costs about 0.012 % of leak per um2.
-xm1a in in m1 VSS sg13_lv_nmos w=0.2u l=8u          $ state diode
+* Columns A and B are the state diode and its copy, and trade roles on every clock edge, so
+* their ratio error enters the two halves with opposite signs. Each column is two 0.2u/8u
+* (W/L 1/80, gm/ID near 5 for class A over the swing). Their gates are the only large gate
+* area on the node, because gate current at ff 85 C costs about 0.012 % of leak per um2.
+xm1a da in m1 VSS sg13_lv_nmos w=0.2u l=8u          $ column A
 xm1b m1 in VSS VSS sg13_lv_nmos w=0.2u l=8u
-xm3a copy in m3 VSS sg13_lv_nmos w=0.2u l=8u        $ copy of the diode current for the return
+xm3a db in m3 VSS sg13_lv_nmos w=0.2u l=8u          $ column B
 xm3b m3 in VSS VSS sg13_lv_nmos w=0.2u l=8u
 
+* Transmission gates, because at slow_cold an NMOS switch alone is off near the top of the
+* state's swing and a PMOS switch alone near its bottom.
+xwa1 da clkn in VDD sg13_lv_pmos w=1u l=0.13u       $ A is the diode in phase a
+xwa1n da clkp in VSS sg13_lv_nmos w=1u l=0.13u
+xwa2 da clkp copy VDD sg13_lv_pmos w=1u l=0.13u
+xwa2n da clkn copy VSS sg13_lv_nmos w=1u l=0.13u
+xwb1 db clkn copy VDD sg13_lv_pmos w=1u l=0.13u
+xwb1n db clkp copy VSS sg13_lv_nmos w=1u l=0.13u
+xwb2 db clkp in VDD sg13_lv_pmos w=1u l=0.13u
+xwb2n db clkn in VSS sg13_lv_nmos w=1u l=0.13u
+
+* Kelvin switches carry no current, so the servo compares the two columns' own drains and
+* the drain switches' drops stay out of the cancellation.
+xka1 da clkn sdiode VDD sg13_lv_pmos w=0.5u l=0.13u
+xka1n da clkp sdiode VSS sg13_lv_nmos w=0.3u l=0.13u
+xka2 da clkp scopy VDD sg13_lv_pmos w=0.5u l=0.13u
+xka2n da clkn scopy VSS sg13_lv_nmos w=0.3u l=0.13u
+xkb1 db clkn scopy VDD sg13_lv_pmos w=0.5u l=0.13u
+xkb1n db clkp scopy VSS sg13_lv_nmos w=0.3u l=0.13u
+xkb2 db clkp sdiode VDD sg13_lv_pmos w=0.5u l=0.13u
+xkb2n db clkn sdiode VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* RETURN
 * The return's input is not a diode. The servo below drives its gate so that the copy's
-* drain sits on the state node, so the copy and the diode see the same Vds and both return
-* devices see the same Vsd. The diode's gds is then cancelled at every corner without a trim.
-xm4 copy gate VDD VDD sg13_lv_pmos w=4u l=8u        $ return input, one unit, so the servo drives little gate
-xm5 in gate VDD VDD sg13_lv_pmos w=4u l=8u          $ return into the state node
+* drain sits at the diode's, and the return then gives back what the copy draws, at every
+* corner without a trim. Devices C and D trade places on the same edges.
+xm4 pc gate VDD VDD sg13_lv_pmos w=4u l=8u          $ device C, return input in phase a
+xm5 pd gate VDD VDD sg13_lv_pmos w=4u l=8u          $ device D
+xwc1 pc clkn copy VDD sg13_lv_pmos w=1u l=0.13u
+xwc1n pc clkp copy VSS sg13_lv_nmos w=1u l=0.13u
+xwc2 pc clkp in VDD sg13_lv_pmos w=1u l=0.13u
+xwc2n pc clkn in VSS sg13_lv_nmos w=1u l=0.13u
+xwd1 pd clkn in VDD sg13_lv_pmos w=1u l=0.13u
+xwd1n pd clkp in VSS sg13_lv_nmos w=1u l=0.13u
+xwd2 pd clkp copy VDD sg13_lv_pmos w=1u l=0.13u
+xwd2n pd clkn copy VSS sg13_lv_nmos w=1u l=0.13u
+
+* FLOOR
+* 0.1 uA through the return input at every state current keeps the servo's second pole
+* above its crossover down to an empty state. The matching sink on the state node takes it
+* back out, and the pair is exchanged with the rest.
+xfe1 fe nline VSS VSS sg13_lv_nmos w=2u l=4u        $ device E, two tail units
+xfe2 fe nline VSS VSS sg13_lv_nmos w=2u l=4u
+xff1 ff nline VSS VSS sg13_lv_nmos w=2u l=4u        $ device F
+xff2 ff nline VSS VSS sg13_lv_nmos w=2u l=4u
+xwe1 fe clkn copy VDD sg13_lv_pmos w=1u l=0.13u
+xwe1n fe clkp copy VSS sg13_lv_nmos w=1u l=0.13u
+xwe2 fe clkp in VDD sg13_lv_pmos w=1u l=0.13u
+xwe2n fe clkn in VSS sg13_lv_nmos w=1u l=0.13u
+xwf1 ff clkn in VDD sg13_lv_pmos w=1u l=0.13u
+xwf1n ff clkp in VSS sg13_lv_nmos w=1u l=0.13u
+xwf2 ff clkp copy VDD sg13_lv_pmos w=1u l=0.13u
+xwf2n ff clkn copy VSS sg13_lv_nmos w=1u l=0.13u
 
 xc1 in VSS cap_cmim w=75u l=66.6u                   $ two 7.5 pF units, each under MIM.g
 xc2 in VSS cap_cmim w=75u l=66.6u
@@ -44,8 +99,8 @@ xsd4 nline nline VSS VSS sg13_lv_nmos w=2u l=4u
 xsd5 nline nline VSS VSS sg13_lv_nmos w=2u l=4u
 xsd6 nline nline VSS VSS sg13_lv_nmos w=2u l=4u
 xst tail nline VSS VSS sg13_lv_nmos w=2u l=4u
-xspa load copy tail VSS sg13_lv_nmos w=2u l=1u      $ 2 um2, the only other gate on the state node
-xspb drive in tail VSS sg13_lv_nmos w=2u l=1u
+xspa load scopy tail VSS sg13_lv_nmos w=2u l=1u
+xspb drive sdiode tail VSS sg13_lv_nmos w=2u l=1u
 xsla load load VDD VDD sg13_lv_pmos w=1u l=8u       $ small gate, keeps the mirror pole above the crossover
 xsma drive load VDD VDD sg13_lv_pmos w=1u l=8u
 xcc gate copy cap_cmim w=25u l=25u                  $ 0.94 pF across the return input, on the gate side of the break
@@ -89,3 +144,4 @@ xd7a reset reset d7 VSS sg13_lv_nmos w=0.2u l=8u
 xd7b d7 reset VSS VSS sg13_lv_nmos w=0.2u l=8u
 xmk in rst reset VSS sg13_lv_nmos w=0.5u l=2u
 .ends integrator2
+

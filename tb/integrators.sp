@@ -34,9 +34,9 @@ ipd_a iin_a 0 0.5u
 cpd_a iin_a 0 2p
 xstage_a vdd 0 iin_a cg_a rgc_a rgc_a ibs_a input_stage
 xmirror_a vdd 0 cg_a s1_a 0 0 ibm_a ibs_a input_mirror
-xi1_a vdd 0 s1_a o1_a 0 ib1_a dr1_a dr1_a bo1_a bo1_a integrator1
+xi1_a vdd 0 s1_a o1_a 0 0 ib1_a dr1_a dr1_a bo1_a bo1_a integrator1
 vam_a s2_a o1_a 0
-xi2_a vdd 0 s2_a cp_a cn_a 0 ib2_a dr2_a dr2_a integrator2
+xi2_a vdd 0 s2_a cp_a cn_a 0 0 ib2_a dr2_a dr2_a integrator2
 xcmp_a vdd 0 cp_a cn_a 0 vdd q_a qn_a comparator
 eh2_a s2_a 0 lp2 0 1
 eta replica1 0 xi1_a.rep 0 1
@@ -54,8 +54,8 @@ ipd_b iin_b 0 0.5u
 cpd_b iin_b 0 2p
 xstage_b vdd 0 iin_b cg_b rgc_b rgc_b ibs_b input_stage
 xmirror_b vdd 0 cg_b s1_b 0 0 ibm_b ibs_b input_mirror
-xi1_b vdd 0 s1_b s2_b 0 ib1_b dr1_b dr1_b bo1_b bo1_b integrator1
-xi2_b vdd 0 s2_b o2_b rf_b 0 ib2_b dr2_b dr2_b integrator2
+xi1_b vdd 0 s1_b s2_b 0 0 ib1_b dr1_b dr1_b bo1_b bo1_b integrator1
+xi2_b vdd 0 s2_b o2_b rf_b 0 0 ib2_b dr2_b dr2_b integrator2
 vam_b cp_b o2_b 0
 vrf_b cn_b rf_b 0
 xcmp_b vdd 0 cp_b cn_b 0 vdd q_b qn_b comparator

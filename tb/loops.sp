@@ -43,8 +43,8 @@ vprobe_cascode1 cascode1 boost1 dc 0 ac {vcascode1}
 iprobe_cascode1 0 boost1 dc 0 ac {icascode1}
 vprobe_return2 gate2 drive2 dc 0 ac {vreturn2}
 iprobe_return2 0 drive2 dc 0 ac {ireturn2}
-xi1 vdd 0 state1 state2 0 int1 drive1 gate1 boost1 cascode1 integrator1
-xi2 vdd 0 state2 plus minus 0 int2 drive2 gate2 integrator2
+xi1 vdd 0 state1 state2 0 0 int1 drive1 gate1 boost1 cascode1 integrator1
+xi2 vdd 0 state2 plus minus 0 0 int2 drive2 gate2 integrator2
 xcmp vdd 0 plus minus 0 vdd q qb comparator
 estate1 state1 0 xi1.rep 0 1
 estate2 state2 0 xi2.rep 0 1

@@ -50,8 +50,8 @@ vo2 o2 0 {vdd-0.5}
 vr2 r2 0 {vdd-0.5}
 ib1 b1 0 0.3u
 ib2 b2 0 0.3u
-xiv1 vivdd 0 force o1 0 b1 ivdrive1 ivdrive1 ivboost1 ivboost1 integrator1
-xiv2 vivdd 0 force o2 r2 0 b2 ivdrive2 ivdrive2 integrator2
+xiv1 vivdd 0 force o1 0 0 b1 ivdrive1 ivdrive1 ivboost1 ivboost1 integrator1
+xiv2 vivdd 0 force o2 r2 0 0 b2 ivdrive2 ivdrive2 integrator2
 
 .control
 * Twelve digits, because the 2 ns breakpoints give steps that six digits cannot tell apart.

@@ -16,7 +16,7 @@ xstage vdd 0 iin cg rgc rgc ib_stage input_stage
 xmirror vdd 0 cg s1 0 rst0 ib_mirror ib_stage input_mirror
 xdac vdd 0 iref line line servo servo s1 d2 vdd vdd 0 rst0 ib_dac ib_servo half dac
 xbias vdd 0 line rst0 ib1 ib2 s2 half ib_stage ib_mirror ib_dac line ib_servo bias
-xi1 vdd 0 s1 s2 rst0 ib1 drive1 drive1 boost1 boost1 integrator1
+xi1 vdd 0 s1 s2 rst0 0 ib1 drive1 drive1 boost1 boost1 integrator1
 gerr 0 fs xi1.rep s1 1
 rfs fs 0 1
 cfs fs 0 1e9

@@ -38,8 +38,8 @@ vint1_a load_int1_a tree_int1_a 0
 vint2_a load_int2_a tree_int2_a 0
 vstage_a tree_stage_a load_stage_a 0
 vmirror_a tree_mirror_a load_mirror_a 0
-xint1_a vdd 0 state1_a int1out_a rst load_int1_a drive1_a drive1_a boost1_a boost1_a integrator1
-xint2_a vdd 0 state2_a int2out_a int2ref_a rst load_int2_a drive2_a drive2_a integrator2
+xint1_a vdd 0 state1_a int1out_a rst 0 load_int1_a drive1_a drive1_a boost1_a boost1_a integrator1
+xint2_a vdd 0 state2_a int2out_a int2ref_a rst 0 load_int2_a drive2_a drive2_a integrator2
 elevel1_a level1_a 0 xint1_a.rep 0 1
 elevel2_a level2_a 0 xint2_a.rep 0 1
 vint1out_a level2_a int1out_a 0
@@ -67,8 +67,8 @@ vint1_b load_int1_b tree_int1_b 0
 vint2_b load_int2_b tree_int2_b 0
 vstage_b tree_stage_b load_stage_b 0
 vmirror_b tree_mirror_b load_mirror_b 0
-xint1_b vdd 0 state1_b int1out_b rst load_int1_b drive1_b drive1_b boost1_b boost1_b integrator1
-xint2_b vdd 0 state2_b int2out_b int2ref_b rst load_int2_b drive2_b drive2_b integrator2
+xint1_b vdd 0 state1_b int1out_b rst 0 load_int1_b drive1_b drive1_b boost1_b boost1_b integrator1
+xint2_b vdd 0 state2_b int2out_b int2ref_b rst 0 load_int2_b drive2_b drive2_b integrator2
 elevel1_b level1_b 0 xint1_b.rep 0 1
 elevel2_b level2_b 0 xint2_b.rep 0 1
 vint1out_b level2_b int1out_b 0
