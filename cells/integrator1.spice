@@ -111,19 +111,16 @@ xsma drive load VDD VDD sg13_lv_pmos w=1u l=8u
 xcc gate copy cap_cmim w=25u l=25u                  $ 0.94 pF across the return input, on the gate side of the break
 
 * OUTPUT
-* Regulated cascode into the second state node. The booster pair is 1:4, so it holds the
-* output column's drain about 50 mV below the diode's, which keeps the column saturated and
-* its Vds with the state's while leaving the cascode some room above it.
+* Regulated cascode into the second state node. The booster holds the output column's drain
+* about 0.12 V below the diode's, so the column stays saturated and follows the state, while
+* the cascode keeps room above it when the first state sits 90 mV above the second (D = 0.9).
 xm2a o in m2 VSS sg13_lv_nmos w=0.2u l=8u           $ 1:1 copy of the state current, k1 = g1
 xm2b m2 in VSS VSS sg13_lv_nmos w=0.2u l=8u
 xmoc out cascode o VSS sg13_lv_nmos w=4u l=2u
 xbt btail nline VSS VSS sg13_lv_nmos w=2u l=4u      $ 0.05 uA
-xbpa bload sdiode btail VSS sg13_lv_nmos w=1u l=1u
-xbpb1 boost o btail VSS sg13_lv_nmos w=1u l=1u
-xbpb2 boost o btail VSS sg13_lv_nmos w=1u l=1u
-xbpb3 boost o btail VSS sg13_lv_nmos w=1u l=1u
-xbpb4 boost o btail VSS sg13_lv_nmos w=1u l=1u
-xbla bload bload VDD VDD sg13_lv_pmos w=1u l=8u
+xbpa bload sdiode btail VSS sg13_lv_nmos w=1u l=1u  $ 8 x wider and 4 x less current on the o side
+xbpb boost o btail VSS sg13_lv_nmos w=8u l=1u       $ sets the 0.12 V offset
+xbla bload bload VDD VDD sg13_lv_pmos w=4u l=8u
 xbma boost bload VDD VDD sg13_lv_pmos w=1u l=8u
 xcb boost VSS cap_cmim w=10u l=10u                  $ dominant pole of the cascode loop
 

@@ -2,6 +2,8 @@ noise: input-referred noise current, 10 Hz to 1 kHz, .noise estimate
 * Input stage, mirror, DAC and integrator1 share summing node 1, whose voltage is the output.
 * The DAC's first output is held on, which overstates its share against its mean current.
 * Its state is held at the replica level by a servo filtered at 1e9 s, silent in this band.
+* Integrator1 runs as one static half (clk low). Its exchanged diode, copy, return and floor
+* devices move their flicker noise to 512 kHz when clocked, so this estimate over-reports them.
 .param iin=0.5u
 .option method=gear reltol=1e-4 itl1=500
 .include $ROOT/cells/cobcurrentsigma.spice
