@@ -7,8 +7,11 @@ import numpy as np
 from cobcurrentsigma import measure
 from cobcurrentsigma.bench_input_loop import phase_margin
 
-LOOPS = ("line", "servo", "return1", "cascode1", "return2")
+DAC_LOOPS = ("line", "servo")
 CAPACITANCES = ("1p", "10p")
+STATE_LOOPS = ("return1", "cascode1", "return2")
+HALVES = ("0", "1")
+LEVELS = ("01", "10", "19")
 
 
 def tian_loop(driver, load, probe_current):
@@ -30,8 +33,8 @@ def tian_loop(driver, load, probe_current):
     return (voltage_ratio * current_ratio - 1) / denominator
 
 
-def read_loop(folder, loop, capacitance):
-    stem = os.path.join(folder, f"loops_{loop}_{capacitance}")
+def read_loop(folder, stem):
+    stem = os.path.join(folder, f"loops_{stem}")
     frequency, (driver_re, driver_im, load_re, load_im) = measure.read_columns(stem + "_v.txt", 4)
     current_frequency, (current_re, current_im) = measure.read_columns(stem + "_i.txt", 2)
     if len(frequency) != len(current_frequency) or not np.allclose(frequency, current_frequency):
@@ -41,16 +44,45 @@ def read_loop(folder, loop, capacitance):
     return frequency, loop_gain
 
 
+def cases():
+    """(loop, file tag, figure tag) of every loop gain the deck writes.
+
+    The state loops are run in each static half (clk at 0 and at VDD) with both states at k
+    times the branch bias, and the deck tags a level by 10 k."""
+    for loop in DAC_LOOPS:
+        for capacitance in CAPACITANCES:
+            yield loop, f"{loop}_{capacitance}", f"{loop}_{capacitance}"
+    for loop in STATE_LOOPS:
+        for half in HALVES:
+            for level in LEVELS:
+                yield loop, f"{loop}_{half}_{level}", f"{loop}_clk{half}_k{level}"
+
+
+def read_states(folder, half, level):
+    """State voltages of one point, after checking that the deck applied the half's clock."""
+    path = os.path.join(folder, f"loops_state_{half}_{level}.txt")
+    clock, state1, state2 = measure.read_values(path, ["clock", "state1", "state2"])
+    measure.check_half_clock(clock, int(half), path)
+    return state1, state2
+
+
 def figures(folder):
     result = {}
-    for loop in LOOPS:
-        for capacitance in CAPACITANCES:
-            frequency, loop_gain = read_loop(folder, loop, capacitance)
-            margin, crossing = phase_margin(frequency, loop_gain)
-            result[f"phase_margin_{loop}_{capacitance}_deg"] = margin
-            result[f"unity_gain_{loop}_{capacitance}_khz"] = crossing / 1e3
-    result["phase_margin_deg"] = min(result[f"phase_margin_{loop}_{capacitance}_deg"]
-                                     for loop in LOOPS for capacitance in CAPACITANCES)
+    for half in HALVES:
+        for level in LEVELS:
+            states = read_states(folder, half, level)
+            for number, state in enumerate(states, 1):
+                result[f"state{number}_clk{half}_k{level}_v"] = state
+    smallest = {}
+    for loop, stem, tag in cases():
+        frequency, loop_gain = read_loop(folder, stem)
+        margin, crossing = phase_margin(frequency, loop_gain)
+        result[f"phase_margin_{tag}_deg"] = margin
+        result[f"unity_gain_{tag}_khz"] = crossing / 1e3
+        smallest[loop] = min(margin, smallest.get(loop, margin))
+    for loop, margin in smallest.items():
+        result[f"phase_margin_{loop}_deg"] = margin
+    result["phase_margin_deg"] = min(smallest.values())
     return result
 
 

@@ -190,3 +190,18 @@ def post_main(label, figures, required=()):
     missing = [name for name in required if name not in values]
     if missing:
         sys.exit(f"{label}: not measured: {', '.join(missing)}")
+
+
+# STATIC HALVES OF THE EXCHANGE
+
+HALF_CLOCK_LOW_MAX = 0.1    # V, clk held at 0
+HALF_CLOCK_HIGH_MIN = 1.0   # V, clk held at VDD, at least 1.08 V
+
+
+def check_half_clock(clock, half, where):
+    """Refuse a run whose clk level is not its static half's (0: clk at 0, 1: clk at VDD)."""
+    if half not in (0, 1):
+        raise MeasureError(f"{where}: no static half {half!r}")
+    if not math.isfinite(clock) or (clock > HALF_CLOCK_LOW_MAX if half == 0 else clock < HALF_CLOCK_HIGH_MIN):
+        raise MeasureError(f"{where}: clk at {clock:.3g} V in half {half}")
+    return clock
