@@ -6,6 +6,7 @@ import os
 from cobcurrentsigma import measure
 
 POINTS = (1, 2, 3)
+HALVES = (0, 1)
 BITS = (0, 1)
 MEAN_POINT_TOLERANCE = 1e-10
 
@@ -24,19 +25,49 @@ def node_figures(state_voltage, output_current):
     return conductance, transconductance
 
 
-def gain_and_leak(density, low, high):
-    """DC current gain in dB and signed leak in percent at ones-density `density`.
+def bit_mean(density, low, high):
+    """Node conductance and transconductance over the bit, from the runs with b low and high.
 
-    `low` and `high` are (conductance, transconductance) with b low and with b high. The
-    loop spends a share `density` of its time with b high, so the node conductance is the
-    mean of the two weighted by it. A negative leak still has a gain, its magnitude."""
+    `low` and `high` are (conductance, transconductance). The loop spends a share `density`
+    of its time with b high, so each figure is the mean of the two weighted by it."""
     if not 0 <= density <= 1:
         raise measure.MeasureError(f"density {density} outside 0 to 1")
-    conductance = density * high[0] + (1 - density) * low[0]
-    transconductance = density * high[1] + (1 - density) * low[1]
+    return (density * high[0] + (1 - density) * low[0],
+            density * high[1] + (1 - density) * low[1])
+
+
+def half_mean(halves):
+    """Mean of each figure over the two static halves of the exchange.
+
+    The exchanged cell spends half of every period in either half, so its effective node
+    conductance is the mean of the two halves' conductances."""
+    if len(halves) != 2:
+        raise measure.MeasureError(f"{len(halves)} static halves, expected 2")
+    return tuple((first + second) / 2 for first, second in zip(*halves))
+
+
+def gain_and_leak(conductance, transconductance):
+    """DC current gain in dB and signed leak in percent. A negative leak still has a gain,
+    its magnitude."""
     if conductance == 0:
         raise measure.MeasureError("node conductance is exactly zero")
+    if not transconductance > 0:
+        raise measure.MeasureError(f"output transconductance {transconductance:.3g} S is not positive")
     return 20 * math.log10(transconductance / abs(conductance)), 100 * conductance / transconductance
+
+
+def copy_gain(output_current, column_current):
+    """Incremental output current over the state diode's, from the same ac run."""
+    if column_current == 0 or not math.isfinite(abs(column_current)) or not math.isfinite(abs(output_current)):
+        raise measure.MeasureError("no ac current in the diode column copy")
+    return (output_current / column_current).real
+
+
+def furthest_from_one(gains):
+    """The gain furthest from 1, with its sign kept."""
+    if not gains:
+        raise measure.MeasureError("no copy gain measured")
+    return max(gains, key=lambda gain: abs(gain - 1))
 
 
 def worst_gain(gains):
@@ -57,37 +88,62 @@ def excess_lag(real, imag, frequency):
     return excess / (2 * math.pi * frequency)
 
 
-def read_point(folder, point):
-    """Density, the two states and each integrator's (conductance, transconductance) with b
-    low and with b high, at one mean point."""
-    density, state1, state2, error1, error2 = measure.read_values(
-        os.path.join(folder, f"int_op_{point}.txt"), ["density", "state1", "state2", "error1", "error2"])
+def read_half(folder, point, half):
+    """Density, the two states and, with b low and with b high, each integrator's
+    (conductance, transconductance) and integrator1's copy gain, at one mean point in one
+    static half."""
+    path = os.path.join(folder, f"int_op_{point}_{half}.txt")
+    density, clock, state1, state2, error1, error2 = measure.read_values(
+        path, ["density", "clock", "state1", "state2", "error1", "error2"])
+    measure.check_half_clock(clock, half, path)
     for name, error in (("integrator1", error1), ("integrator2", error2)):
         if not abs(error) <= MEAN_POINT_TOLERANCE:
-            raise measure.MeasureError(f"{name}: mean point not found at point {point} ({1e9 * error:.3g} nA off)")
-    runs = []
+            raise measure.MeasureError(
+                f"{name}: mean point not found at point {point}, half {half} ({1e9 * error:.3g} nA off)")
+    integrator1, integrator2, copies = [], [], []
     for bit in BITS:
-        _, columns = measure.read_columns(os.path.join(folder, f"int_ac_{point}_{bit}.txt"), 8, min_rows=1)
-        values = [float(column[0]) for column in columns]
-        runs.append((node_figures(complex(values[0], values[1]), complex(values[2], values[3])),
-                     node_figures(complex(values[4], values[5]), complex(values[6], values[7]))))
-    return density, (state1, state2), [run[0] for run in runs], [run[1] for run in runs]
+        _, columns = measure.read_columns(os.path.join(folder, f"int_ac_{point}_{half}_{bit}.txt"), 10, min_rows=1)
+        state1_ac, output1, state2_ac, output2, column = (
+            complex(float(columns[k][0]), float(columns[k + 1][0])) for k in range(0, 10, 2))
+        integrator1.append(node_figures(state1_ac, output1))
+        integrator2.append(node_figures(state2_ac, output2))
+        copies.append(copy_gain(output1, column))
+    return density, (state1, state2), integrator1, integrator2, copies
 
 
 def figures(folder):
     result = {}
     gains = {"int1": [], "int2": []}
+    copies = []
     for point in POINTS:
-        density, states, *integrators = read_point(folder, point)
+        runs = [read_half(folder, point, half) for half in HALVES]
+        densities = {run[0] for run in runs}
+        if len(densities) != 1:
+            raise measure.MeasureError(f"point {point}: the halves ran at densities {sorted(densities)}")
+        density = runs[0][0]
         tag = f"d{round(100 * density):02d}"
-        for label, state, (low, high) in zip(("int1", "int2"), states, integrators):
-            gain, leak = gain_and_leak(density, low, high)
+        for number, label in enumerate(("int1", "int2")):
+            halves = []
+            for half, run in zip(HALVES, runs):
+                low, high = run[2 + number]
+                figures_of_half = bit_mean(density, low, high)
+                halves.append(figures_of_half)
+                result[f"{label}_leak_{tag}_clk{half}_pct"] = gain_and_leak(*figures_of_half)[1]
+                result[f"{label}_state_{tag}_clk{half}_v"] = run[1][number]
+            gain, leak = gain_and_leak(*half_mean(halves))
             gains[label].append(gain)
             result[f"{label}_gain_{tag}_db"] = gain
             result[f"{label}_leak_{tag}_pct"] = leak
-            result[f"{label}_state_{tag}_v"] = state
+        each = []
+        for half, run in zip(HALVES, runs):
+            low, high = run[4]
+            each.append(density * high + (1 - density) * low)
+            result[f"int1_copy_gain_{tag}_clk{half}"] = each[-1]
+        copies.append(sum(each) / 2)
+        result[f"int1_copy_gain_{tag}"] = copies[-1]
     result["int1_gain_db"] = worst_gain(gains["int1"])
     result["int2_gain_db"] = worst_gain(gains["int2"])
+    result["int1_copy_gain"] = furthest_from_one(copies)
 
     frequency, columns = measure.read_columns(os.path.join(folder, "int_lag.txt"), 4, min_rows=1)
     real1, imag1, real2, imag2 = (float(column[0]) for column in columns)
@@ -97,7 +153,7 @@ def figures(folder):
 
 
 def main():
-    measure.post_main("bench_integrators", figures, ("int1_gain_db", "int2_gain_db"))
+    measure.post_main("bench_integrators", figures, ("int1_gain_db", "int2_gain_db", "int1_copy_gain"))
 
 
 if __name__ == "__main__":

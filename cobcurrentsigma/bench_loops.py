@@ -74,15 +74,25 @@ def figures(folder):
             for number, state in enumerate(states, 1):
                 result[f"state{number}_clk{half}_k{level}_v"] = state
     smallest = {}
+    lost = []
     for loop, stem, tag in cases():
         frequency, loop_gain = read_loop(folder, stem)
+        if np.all(np.abs(loop_gain) < 1):
+            # Below 0 dB everywhere the amplifier has lost its operating point, so the
+            # loop has no margin to report and the smallest margin is left unmeasured.
+            result[f"loop_gain_{tag}_db"] = 20 * np.log10(np.abs(loop_gain[0]))
+            lost.append(loop)
+            continue
         margin, crossing = phase_margin(frequency, loop_gain)
         result[f"phase_margin_{tag}_deg"] = margin
         result[f"unity_gain_{tag}_khz"] = crossing / 1e3
         smallest[loop] = min(margin, smallest.get(loop, margin))
     for loop, margin in smallest.items():
-        result[f"phase_margin_{loop}_deg"] = margin
-    result["phase_margin_deg"] = min(smallest.values())
+        if loop not in lost:
+            result[f"phase_margin_{loop}_deg"] = margin
+    result["loops_without_unity_gain"] = len(lost)
+    if not lost:
+        result["phase_margin_deg"] = min(smallest.values())
     return result
 
 

@@ -163,3 +163,16 @@ def test_runs_at_different_frequencies_refused(tmp_path):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(measure.MeasureError):
         figures(tmp_path)
+
+
+def test_a_loop_below_unity_gain_leaves_the_smallest_unmeasured(tmp_path):
+    tags = [tag for _, _, tag in cases()]
+    gains = [300] * 22
+    gains[tags.index("cascode1_clk0_k19")] = 0.5
+    write_case(tmp_path, gains)
+    values = figures(tmp_path)
+    assert "phase_margin_deg" not in values
+    assert "phase_margin_cascode1_deg" not in values
+    assert values["loops_without_unity_gain"] == 1
+    assert values["loop_gain_cascode1_clk0_k19_db"] == pytest.approx(20 * np.log10(0.5 * 100 / 101), abs=0.05)
+    assert "phase_margin_return1_deg" in values
