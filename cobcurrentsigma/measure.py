@@ -190,3 +190,22 @@ def post_main(label, figures, required=()):
     missing = [name for name in required if name not in values]
     if missing:
         sys.exit(f"{label}: not measured: {', '.join(missing)}")
+
+
+# CLOCKED MEANS
+
+def period_window(edges, settle, count):
+    """Start and end of `count` whole periods that follow the first `settle`, edge to edge."""
+    if settle < 0 or count < 1:
+        raise MeasureError("need a settle count of 0 or more and at least one period")
+    if len(edges) < settle + count + 1:
+        raise MeasureError(f"{len(edges)} rising edges, {settle + count + 1} needed")
+    return float(edges[settle]), float(edges[settle + count])
+
+
+def mean_current(time, charge, start, stop):
+    """Mean current between `start` and `stop` from a running integral of that current."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError("current window outside the waveform")
+    begin, end = np.interp([start, stop], time, charge)
+    return float(end - begin) / (stop - start)

@@ -229,3 +229,28 @@ def test_post_main_prints_and_fails_plainly(tmp_path, monkeypatch, capsys):
     with pytest.raises(SystemExit) as stop:
         measure.post_main("t", missing)
     assert "no file" in str(stop.value.code)
+
+
+# CLOCKED MEANS
+
+def test_period_window_counts_whole_periods():
+    edges = 0.5e-6 + PERIOD * np.arange(31)
+    start, stop = measure.period_window(edges, 20, 10)
+    assert start == pytest.approx(edges[20])
+    assert stop - start == pytest.approx(10 * PERIOD)
+    with pytest.raises(measure.MeasureError):
+        measure.period_window(edges, 21, 10)
+    with pytest.raises(measure.MeasureError):
+        measure.period_window(edges, 20, 0)
+
+
+def test_mean_current_from_a_running_integral():
+    time = np.linspace(0, 10e-6, 1001)
+    charge = np.where(time < 4e-6, 2e-9 * time, 8e-15 - 1e-9 * (time - 4e-6))
+    assert measure.mean_current(time, charge, 1e-6, 3e-6) == pytest.approx(2e-9)
+    assert measure.mean_current(time, charge, 5e-6, 9e-6) == pytest.approx(-1e-9)
+    assert measure.mean_current(time, charge, 2e-6, 6e-6) == pytest.approx(0.5e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_current(time, charge, 5e-6, 11e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_current(time, charge, 5e-6, 5e-6)
