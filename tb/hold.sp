@@ -1,7 +1,9 @@
 hold: clocked integrator1 alone, state held at its mean point for density 0.5
 .param period=1.953125u
 .param duty=0.5
-.param settle=20
+* The periods' means settled within two periods at every corner and in the worst slow_cold
+* mismatch samples, so eight are skipped before the ten that are counted.
+.param settle=8
 .param counted=10
 .param tstop={(settle+counted+1)*period}
 .param charge_scale=1p
