@@ -32,25 +32,25 @@ xm3b m3 in VSS VSS sg13_lv_nmos w=0.2u l=8u
 
 * Transmission gates, because at slow_cold an NMOS switch alone is off near the top of the
 * state's swing and a PMOS switch alone near its bottom.
-xwa1 da clkn in VDD sg13_lv_pmos w=1u l=0.13u       $ A is the diode in phase a
-xwa1n da clkp in VSS sg13_lv_nmos w=1u l=0.13u
-xwa2 da clkp copy VDD sg13_lv_pmos w=1u l=0.13u
-xwa2n da clkn copy VSS sg13_lv_nmos w=1u l=0.13u
-xwb1 db clkn copy VDD sg13_lv_pmos w=1u l=0.13u
-xwb1n db clkp copy VSS sg13_lv_nmos w=1u l=0.13u
-xwb2 db clkp in VDD sg13_lv_pmos w=1u l=0.13u
-xwb2n db clkn in VSS sg13_lv_nmos w=1u l=0.13u
+xwa1 da clkn in VDD sg13_lv_pmos w=4u l=0.13u       $ A is the diode in phase a
+xwa1n da clkp in VSS sg13_lv_nmos w=4u l=0.13u
+xwa2 da clkp copy VDD sg13_lv_pmos w=4u l=0.13u
+xwa2n da clkn copy VSS sg13_lv_nmos w=4u l=0.13u
+xwb1 db clkn copy VDD sg13_lv_pmos w=4u l=0.13u
+xwb1n db clkp copy VSS sg13_lv_nmos w=4u l=0.13u
+xwb2 db clkp in VDD sg13_lv_pmos w=4u l=0.13u
+xwb2n db clkn in VSS sg13_lv_nmos w=4u l=0.13u
 
 * Kelvin switches carry no current, so the servo compares the two columns' own drains and
 * the drain switches' drops stay out of the cancellation.
-xka1 da clkn sdiode VDD sg13_lv_pmos w=0.5u l=0.13u
-xka1n da clkp sdiode VSS sg13_lv_nmos w=0.3u l=0.13u
-xka2 da clkp scopy VDD sg13_lv_pmos w=0.5u l=0.13u
-xka2n da clkn scopy VSS sg13_lv_nmos w=0.3u l=0.13u
-xkb1 db clkn scopy VDD sg13_lv_pmos w=0.5u l=0.13u
-xkb1n db clkp scopy VSS sg13_lv_nmos w=0.3u l=0.13u
-xkb2 db clkp sdiode VDD sg13_lv_pmos w=0.5u l=0.13u
-xkb2n db clkn sdiode VSS sg13_lv_nmos w=0.3u l=0.13u
+xka1 da clkn sdiode VDD sg13_lv_pmos w=1u l=0.13u
+xka1n da clkp sdiode VSS sg13_lv_nmos w=0.5u l=0.13u
+xka2 da clkp scopy VDD sg13_lv_pmos w=1u l=0.13u
+xka2n da clkn scopy VSS sg13_lv_nmos w=0.5u l=0.13u
+xkb1 db clkn scopy VDD sg13_lv_pmos w=1u l=0.13u
+xkb1n db clkp scopy VSS sg13_lv_nmos w=0.5u l=0.13u
+xkb2 db clkp sdiode VDD sg13_lv_pmos w=1u l=0.13u
+xkb2n db clkn sdiode VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * RETURN
 * The return's input is not a diode. The servo below drives its gate so that the copy's
@@ -58,14 +58,14 @@ xkb2n db clkn sdiode VSS sg13_lv_nmos w=0.3u l=0.13u
 * corner without a trim. Devices C and D trade places on the same edges.
 xm4 pc gate VDD VDD sg13_lv_pmos w=4u l=8u          $ device C, return input in phase a
 xm5 pd gate VDD VDD sg13_lv_pmos w=4u l=8u          $ device D
-xwc1 pc clkn copy VDD sg13_lv_pmos w=1u l=0.13u
-xwc1n pc clkp copy VSS sg13_lv_nmos w=1u l=0.13u
-xwc2 pc clkp in VDD sg13_lv_pmos w=1u l=0.13u
-xwc2n pc clkn in VSS sg13_lv_nmos w=1u l=0.13u
-xwd1 pd clkn in VDD sg13_lv_pmos w=1u l=0.13u
-xwd1n pd clkp in VSS sg13_lv_nmos w=1u l=0.13u
-xwd2 pd clkp copy VDD sg13_lv_pmos w=1u l=0.13u
-xwd2n pd clkn copy VSS sg13_lv_nmos w=1u l=0.13u
+xwc1 pc clkn copy VDD sg13_lv_pmos w=4u l=0.13u
+xwc1n pc clkp copy VSS sg13_lv_nmos w=4u l=0.13u
+xwc2 pc clkp in VDD sg13_lv_pmos w=4u l=0.13u
+xwc2n pc clkn in VSS sg13_lv_nmos w=4u l=0.13u
+xwd1 pd clkn in VDD sg13_lv_pmos w=4u l=0.13u
+xwd1n pd clkp in VSS sg13_lv_nmos w=4u l=0.13u
+xwd2 pd clkp copy VDD sg13_lv_pmos w=4u l=0.13u
+xwd2n pd clkn copy VSS sg13_lv_nmos w=4u l=0.13u
 
 * FLOOR
 * 0.1 uA through the return input at every state current keeps the servo's second pole
@@ -75,14 +75,14 @@ xfe1 fe nline VSS VSS sg13_lv_nmos w=2u l=4u        $ device E, two tail units
 xfe2 fe nline VSS VSS sg13_lv_nmos w=2u l=4u
 xff1 ff nline VSS VSS sg13_lv_nmos w=2u l=4u        $ device F
 xff2 ff nline VSS VSS sg13_lv_nmos w=2u l=4u
-xwe1 fe clkn copy VDD sg13_lv_pmos w=1u l=0.13u
-xwe1n fe clkp copy VSS sg13_lv_nmos w=1u l=0.13u
-xwe2 fe clkp in VDD sg13_lv_pmos w=1u l=0.13u
-xwe2n fe clkn in VSS sg13_lv_nmos w=1u l=0.13u
-xwf1 ff clkn in VDD sg13_lv_pmos w=1u l=0.13u
-xwf1n ff clkp in VSS sg13_lv_nmos w=1u l=0.13u
-xwf2 ff clkp copy VDD sg13_lv_pmos w=1u l=0.13u
-xwf2n ff clkn copy VSS sg13_lv_nmos w=1u l=0.13u
+xwe1 fe clkn copy VDD sg13_lv_pmos w=4u l=0.13u
+xwe1n fe clkp copy VSS sg13_lv_nmos w=4u l=0.13u
+xwe2 fe clkp in VDD sg13_lv_pmos w=4u l=0.13u
+xwe2n fe clkn in VSS sg13_lv_nmos w=4u l=0.13u
+xwf1 ff clkn in VDD sg13_lv_pmos w=4u l=0.13u
+xwf1n ff clkp in VSS sg13_lv_nmos w=4u l=0.13u
+xwf2 ff clkp copy VDD sg13_lv_pmos w=4u l=0.13u
+xwf2n ff clkn copy VSS sg13_lv_nmos w=4u l=0.13u
 
 xc1 in VSS cap_cmim w=75u l=66.6u                   $ six 7.5 pF units, each under MIM.g
 xc2 in VSS cap_cmim w=75u l=66.6u
@@ -104,8 +104,8 @@ xsd4 nline nline VSS VSS sg13_lv_nmos w=2u l=4u
 xsd5 nline nline VSS VSS sg13_lv_nmos w=2u l=4u
 xsd6 nline nline VSS VSS sg13_lv_nmos w=2u l=4u
 xst tail nline VSS VSS sg13_lv_nmos w=2u l=4u
-xspa load scopy tail VSS sg13_lv_nmos w=2u l=1u
-xspb drive sdiode tail VSS sg13_lv_nmos w=2u l=1u
+xspa load scopy tail VSS sg13_lv_nmos w=4u l=2u
+xspb drive sdiode tail VSS sg13_lv_nmos w=4u l=2u
 xsla load load VDD VDD sg13_lv_pmos w=1u l=8u       $ small gate, keeps the mirror pole above the crossover
 xsma drive load VDD VDD sg13_lv_pmos w=1u l=8u
 xcc gate copy cap_cmim w=25u l=25u                  $ 0.94 pF across the return input, on the gate side of the break
@@ -117,12 +117,15 @@ xcc gate copy cap_cmim w=25u l=25u                  $ 0.94 pF across the return 
 xm2a o in m2 VSS sg13_lv_nmos w=0.2u l=8u           $ 1:1 copy of the state current, k1 = g1
 xm2b m2 in VSS VSS sg13_lv_nmos w=0.2u l=8u
 xmoc out cascode o VSS sg13_lv_nmos w=4u l=2u
-xbt btail nline VSS VSS sg13_lv_nmos w=2u l=4u      $ 0.05 uA
-xbpa bload sdiode btail VSS sg13_lv_nmos w=1u l=1u  $ 8 x wider and 4 x less current on the o side
-xbpb boost o btail VSS sg13_lv_nmos w=8u l=1u       $ sets the 0.12 V offset
+xbt1 btail nline VSS VSS sg13_lv_nmos w=2u l=4u      $ 0.2 uA, so the pair's tail sits low enough at fast_hot
+xbt2 btail nline VSS VSS sg13_lv_nmos w=2u l=4u
+xbt3 btail nline VSS VSS sg13_lv_nmos w=2u l=4u
+xbt4 btail nline VSS VSS sg13_lv_nmos w=2u l=4u
+xbpa bload sdiode btail VSS sg13_lv_nmos w=0.5u l=1u  $ 8 x wider and 4 x less current on the o side
+xbpb boost o btail VSS sg13_lv_nmos w=4u l=1u       $ sets the 0.12 V offset
 xbla bload bload VDD VDD sg13_lv_pmos w=4u l=8u
 xbma boost bload VDD VDD sg13_lv_pmos w=1u l=8u
-xcb boost VSS cap_cmim w=10u l=10u                  $ dominant pole of the cascode loop
+xcb boost VSS cap_cmim w=20u l=20u                  $ dominant pole of the cascode loop
 
 * RESET CLAMP
 * A second replica at seven times the branch bias, always on, charges the state to its level

@@ -219,3 +219,17 @@ The integrators, the input path and the drawn DAC and input mirror were built ap
 - **Input noise rose from about 60 to 93 pA (slow_cold)** with the second-cut integrators in the noise bench, against 150 pA. The contributions were not separated; the narrow state columns and the return servo are the suspects.
 - **CI took 232 min of CPU against 150 min**, with the crossings and a review's simulations sharing the machine, and 213 min on the otherwise idle machine (commit 878dcc9). Open. The twelve modulator runs took about 21 min of wall time each on the loaded machine, the startup bench about 8 min a corner, the integrators bench about 6 min a corner.
 - **The crossings' 512-cycle modulator run ran out of signoff's 30-minute limit** on the same loaded machine. Its bench now allows 120 minutes.
+
+## Integrators, third cut
+
+Both integrators keep Figure 5 of "Electronically tunable MOS-only current-mode high-order band-pass filters" (Section 2.1), with three changes:
+
+- The state diode and its copy (columns A and B), the two PMOS return devices (C and D) and a matched floor pair (E and F) trade places on every clock edge, so each pair's ratio error enters the two halves of a period with opposite signs and cancels to first order in both the leak and the offset at the summing node. Each cell makes `clkn` and `clkp` from its own `clk` port with two inverters.
+- The return servo compares the two columns' own drains through Kelvin switches that carry no current, so the drops of the drain switches stay out of the cancellation. The floor pair (0.1 uA, two servo tail units a side) keeps current in the return input when the state is empty.
+- Integrator1's booster is a pair referenced to the diode's drain, 1u/1u against 8u/1u with a 4:1 PMOS load, so it holds the output column's drain about 0.12 V below the diode's drain over corners. The output column stays saturated and follows the state.
+
+Failures met on the way, all on the schematic:
+
+- **Diode column in triode at slow_cold with PMOS drain switches.** With 1u/0.13u PMOS switches alone and the state held 0.1 V below its level (0.52 V), the switch had 0.52 V of Vsg against a threshold raised by 0.56 V of source-to-well bias, and the diode's drain sat at 0.20 V. The servo's tail was starved (4.6 mV) as well, because its input followed that drain. An NMOS switch alone drops 0.13 V at the top of the swing (0.62 V level, 0.6 uA). Fix: every exchange switch is a transmission gate of a 1u/0.13u NMOS and PMOS (0.5u and 0.3u for the Kelvin switches). Scratch deck at slow_cold, state held from 0.05 to 0.65 uA.
+- **Integrator2 at 35.4 dB at tt, D = 0.9 (one static half).** Integrator1's output cascode had no room. At D = 0.9 the first state sits 61 mV above its replica (0.4 uA) while the second sits 9 mV below its own, and the first booster (a 1:4 pair with an equal load) held the output column's drain only 40 mV below the diode's drain, so the cascode lost its Vds and the output column's conductance loaded the second state node. A 16:1 offset (four 1u/1u against one, 4:1 load) gave 50.7 dB at tt but 36.8 dB at fast_hot, where the first state sits 86 mV above the second. Fix: 1u/1u against 8u/1u with a 4:1 load, an offset of 0.113 to 0.126 V over the corners, which reads 46.3 dB at fast_hot and keeps the output's copy ratio between 0.981 and 0.993 from 0.2 to 0.4 uA.
+- **State driven below its range.** With integrator1 clocked at fast_hot and its state held at 1 nA and then stepped 50 mV lower (below VSS), the servo's input pair loses its tail, and the gate line creeps up by about 10 mV a period, with no ringing. At 30 nA (0.1 of the branch bias) and 0.57 uA (1.9 of it) the gate line settles within one period after the same step and then repeats each period within 0.4 mV, except for spikes of a few mV at the clock edges. Scratch transient, integrator1 alone, 20 periods.
