@@ -31,15 +31,17 @@ xm3a db in m3 VSS sg13_lv_nmos w=0.2u l=8u          $ column B
 xm3b m3 in VSS VSS sg13_lv_nmos w=0.2u l=8u
 
 * Transmission gates, because at slow_cold an NMOS switch alone is off near the top of the
-* state's swing and a PMOS switch alone near its bottom.
-xwa1 da clkn in VDD sg13_lv_pmos w=4u l=0.13u       $ A is the diode in phase a
-xwa1n da clkp in VSS sg13_lv_nmos w=4u l=0.13u
-xwa2 da clkp copy VDD sg13_lv_pmos w=4u l=0.13u
-xwa2n da clkn copy VSS sg13_lv_nmos w=4u l=0.13u
-xwb1 db clkn copy VDD sg13_lv_pmos w=4u l=0.13u
-xwb1n db clkp copy VSS sg13_lv_nmos w=4u l=0.13u
-xwb2 db clkp in VDD sg13_lv_pmos w=4u l=0.13u
-xwb2n db clkn in VSS sg13_lv_nmos w=4u l=0.13u
+* state's swing and a PMOS switch alone near its bottom. Both are weak in the middle, where
+* the drop reaches 40 mV at slow_cold, so every device that sees a drain switch is either
+* Kelvin-sensed or cascoded. Wider gates would pump several fC a period onto the state.
+xwa1 da clkn in VDD sg13_lv_pmos w=1u l=0.13u       $ A is the diode in phase a
+xwa1n da clkp in VSS sg13_lv_nmos w=1u l=0.13u
+xwa2 da clkp copy VDD sg13_lv_pmos w=1u l=0.13u
+xwa2n da clkn copy VSS sg13_lv_nmos w=1u l=0.13u
+xwb1 db clkn copy VDD sg13_lv_pmos w=1u l=0.13u
+xwb1n db clkp copy VSS sg13_lv_nmos w=1u l=0.13u
+xwb2 db clkp in VDD sg13_lv_pmos w=1u l=0.13u
+xwb2n db clkn in VSS sg13_lv_nmos w=1u l=0.13u
 
 * Kelvin switches carry no current, so the servo compares the two columns' own drains and
 * the drain switches' drops stay out of the cancellation.
@@ -55,34 +57,39 @@ xkb2n db clkn sdiode VSS sg13_lv_nmos w=0.5u l=0.13u
 * RETURN
 * The return's input is not a diode. The servo below drives its gate so that the copy's
 * drain sits at the diode's, and the return then gives back what the copy draws, at every
-* corner without a trim. Devices C and D trade places on the same edges.
-xm4 pc gate VDD VDD sg13_lv_pmos w=4u l=8u          $ device C, return input in phase a
-xm5 pd gate VDD VDD sg13_lv_pmos w=4u l=8u          $ device D
-xwc1 pc clkn copy VDD sg13_lv_pmos w=4u l=0.13u
-xwc1n pc clkp copy VSS sg13_lv_nmos w=4u l=0.13u
-xwc2 pc clkp in VDD sg13_lv_pmos w=4u l=0.13u
-xwc2n pc clkn in VSS sg13_lv_nmos w=4u l=0.13u
-xwd1 pd clkn in VDD sg13_lv_pmos w=4u l=0.13u
-xwd1n pd clkp in VSS sg13_lv_nmos w=4u l=0.13u
-xwd2 pd clkp copy VDD sg13_lv_pmos w=4u l=0.13u
-xwd2n pd clkn copy VSS sg13_lv_nmos w=4u l=0.13u
+* corner without a trim. Devices C and D trade places on the same edges. Their cascodes keep
+* the switches' drops, which differ from switch to switch, off the return pair's drains.
+xm4 pcm gate VDD VDD sg13_lv_pmos w=4u l=8u         $ device C, return input in phase a
+xm4c pc pcas pcm VDD sg13_lv_pmos w=4u l=1u         $ cascode
+xm5 pdm gate VDD VDD sg13_lv_pmos w=4u l=8u         $ device D
+xm5c pd pcas pdm VDD sg13_lv_pmos w=4u l=1u         $ cascode
+xwc1 pc clkn copy VDD sg13_lv_pmos w=1u l=0.13u
+xwc1n pc clkp copy VSS sg13_lv_nmos w=1u l=0.13u
+xwc2 pc clkp in VDD sg13_lv_pmos w=1u l=0.13u
+xwc2n pc clkn in VSS sg13_lv_nmos w=1u l=0.13u
+xwd1 pd clkn in VDD sg13_lv_pmos w=1u l=0.13u
+xwd1n pd clkp in VSS sg13_lv_nmos w=1u l=0.13u
+xwd2 pd clkp copy VDD sg13_lv_pmos w=1u l=0.13u
+xwd2n pd clkn copy VSS sg13_lv_nmos w=1u l=0.13u
 
 * FLOOR
 * 0.1 uA through the return input at every state current keeps the servo's second pole
 * above its crossover down to an empty state. The matching sink on the state node takes it
 * back out, and the pair is exchanged with the rest.
-xfe1 fe nline VSS VSS sg13_lv_nmos w=2u l=4u        $ device E, two tail units
-xfe2 fe nline VSS VSS sg13_lv_nmos w=2u l=4u
-xff1 ff nline VSS VSS sg13_lv_nmos w=2u l=4u        $ device F
-xff2 ff nline VSS VSS sg13_lv_nmos w=2u l=4u
-xwe1 fe clkn copy VDD sg13_lv_pmos w=4u l=0.13u
-xwe1n fe clkp copy VSS sg13_lv_nmos w=4u l=0.13u
-xwe2 fe clkp in VDD sg13_lv_pmos w=4u l=0.13u
-xwe2n fe clkn in VSS sg13_lv_nmos w=4u l=0.13u
-xwf1 ff clkn in VDD sg13_lv_pmos w=4u l=0.13u
-xwf1n ff clkp in VSS sg13_lv_nmos w=4u l=0.13u
-xwf2 ff clkp copy VDD sg13_lv_pmos w=4u l=0.13u
-xwf2n ff clkn copy VSS sg13_lv_nmos w=4u l=0.13u
+xfe1 fem nline VSS VSS sg13_lv_nmos w=2u l=4u        $ device E, two tail units
+xfe2 fem nline VSS VSS sg13_lv_nmos w=2u l=4u
+xff1 ffm nline VSS VSS sg13_lv_nmos w=2u l=4u        $ device F
+xff2 ffm nline VSS VSS sg13_lv_nmos w=2u l=4u
+xfec fe ncas fem VSS sg13_lv_nmos w=2u l=1u         $ cascodes, as for the return
+xffc ff ncas ffm VSS sg13_lv_nmos w=2u l=1u
+xwe1 fe clkn copy VDD sg13_lv_pmos w=1u l=0.13u
+xwe1n fe clkp copy VSS sg13_lv_nmos w=1u l=0.13u
+xwe2 fe clkp in VDD sg13_lv_pmos w=1u l=0.13u
+xwe2n fe clkn in VSS sg13_lv_nmos w=1u l=0.13u
+xwf1 ff clkn in VDD sg13_lv_pmos w=1u l=0.13u
+xwf1n ff clkp in VSS sg13_lv_nmos w=1u l=0.13u
+xwf2 ff clkp copy VDD sg13_lv_pmos w=1u l=0.13u
+xwf2n ff clkn copy VSS sg13_lv_nmos w=1u l=0.13u
 
 xc1 in VSS cap_cmim w=75u l=66.6u                   $ six 7.5 pF units, each under MIM.g
 xc2 in VSS cap_cmim w=75u l=66.6u
@@ -90,6 +97,17 @@ xc3 in VSS cap_cmim w=75u l=66.6u
 xc4 in VSS cap_cmim w=75u l=66.6u
 xc5 in VSS cap_cmim w=75u l=66.6u
 xc6 in VSS cap_cmim w=75u l=66.6u
+
+* CASCODE BIAS
+* A narrow diode, so the return keeps about 0.17 V and its cascode as much at slow_cold with
+* the state at twice its bias.
+xpb pcas pcas VDD VDD sg13_lv_pmos w=0.3u l=10u      $ 0.1 uA
+xpbs1 pcas nline VSS VSS sg13_lv_nmos w=2u l=4u
+xpbs2 pcas nline VSS VSS sg13_lv_nmos w=2u l=4u
+xnba nsa ibias VDD VDD sg13_lv_pmos w=4u l=8u       $ 0.3 uA
+xnbb ncas ibias nsa VDD sg13_lv_pmos w=4u l=8u
+xnb2 ncas ncas nb1 VSS sg13_lv_nmos w=2u l=1u
+xnb1 nb1 nb1 VSS VSS sg13_lv_nmos w=2u l=4u
 
 * RETURN SERVO
 * NMOS pair at 0.05 uA, gm an eighth of the return's, so that the Miller capacitor's right
