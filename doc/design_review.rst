@@ -291,11 +291,12 @@ stand in ``signoff/pending``.
        No modulator run reached that region (integrator1 stayed between 266 and 517 nA in the
        reviewer's fast_hot, 0.9 uA run).
      - serious
-     - Open. Compensate the servo for the lowest state current that the bias-use row allows
-       (a unity-gain frequency at least four times lower), or run a matched floor current
-       through both the copy and the return, and have ``loops`` hold each state at 0.2 and
-       1.8 times its branch bias at every corner.
-     - ``loops`` with the states held at their extremes (not built).
+     - Fixed in the third cut. A matched 0.1 uA floor pair, exchanged with the rest, keeps
+       current in the return input at an empty state. ``loops`` holds each state at 0.1, 1 and
+       1.9 times its branch bias in each static half: the return servos read 56.2 deg at
+       worst (fast_hot, 0.1). A scratch transient at fast_hot with the state below its range
+       showed no ringing (design notes).
+     - ``loops`` at every corner.
    * - 30
      - Mismatch of the 0.2u-wide state columns, from one-sigma shifts at tt: 7.7 nA sigma of
        DC offset at the first summing node (0.0077 of density, 0.023 at 3 sigma, against the
@@ -303,10 +304,11 @@ stand in ``signoff/pending``.
        (33 dB at one sigma, half the parts with a negative leak). The first cut's offset sigma
        was 3.7 nA.
      - serious
-     - Open. Static widening conflicts with the gate-current limit (about 0.022 % of leak per
-       um2 at fast_hot). Swapping the diode with the copy and the two return devices each
-       period would move the mismatch out of the band; it is a further change of architecture.
-     - 40-sample leak and offset rows (pending).
+     - Mended in the third cut: the diode and the copy, the return pair and the floor pair
+       trade places on every clock edge (cases 33 to 42). Over 40 samples at slow_cold the
+       offset reads -0.00024 to +0.00010 of density at 3 sigma and integrator1's leak -0.049
+       to +0.115 %, so the smallest leak is still just negative there (pending).
+     - ``exchange`` and ``hold`` rows, 40 samples.
    * - 31
      - Integrator1's regulated cascode holds the output device's drain at the booster's Vgs,
        which does not follow the state. At fast_hot the drain sits at 0.302 V against a
@@ -316,9 +318,11 @@ stand in ``signoff/pending``.
        gm1, and the bias-use figure, read from this output's I-V, under-reads the diode's
        peak (0.528 read where the diode reached 0.73 above its bias).
      - moderate
-     - Open. A booster referenced to the state, so the output's drain follows it, and the
-       bias use read from the diode's own I-V.
-     - ``integrators`` lag and gain figures; the modulator's bias-use figures.
+     - Fixed in the third cut. The booster is a pair referenced to the diode's drain with an
+       offset of about 0.12 V, so the output column follows the state. ``int1_copy_gain``
+       reads 0.989 to 0.995 over the corners. The modulator reads bias use from a copy of the
+       diode column.
+     - ``integrators`` (``int1_copy_gain``); ``modulator``.
    * - 32
      - The first state is not settled at RST release: 26.6 mV below its replica at fast_hot,
        0.9 uA (x1 = -1.2), and -37, -21 and -91 mV in the integrators' own runs at tt,
@@ -329,3 +333,101 @@ stand in ``signoff/pending``.
      - Open. A longer RST hold (at least 50 us), stated in the datasheet, or the offset at
        release printed as a row.
      - ``modulator`` (prints ``int1_release_offset_mv``).
+
+Review of the third-cut integrators
+-----------------------------------
+
+The exchange of the matched pairs is a change of architecture. Its plan was reviewed before
+design by hand calculation and three scratch runs of integrator1 at slow_cold (cases 33 to 37).
+The cells were then read by one reviewer with only the specification, the plan and the cells,
+who ran about thirty single-corner scratch simulations of the cells alone, with 10 to 20
+mismatch samples where stated (cases 38 to 42). Case 43 was found by the exchange bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 32 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 33
+     - Drain switches not exchanged: at slow_cold a 1u/0.13u NMOS switch carrying 0.3 uA drops
+       about 106 mV, so its threshold mismatch becomes a drain offset, about 0.16 % of leak at
+       3 sigma against a nominal leak of 0.038 %.
+     - serious
+     - The servo compares the two columns' own drains through Kelvin switches that carry no
+       current.
+     - ``exchange``, 40 samples.
+   * - 34
+     - The duty cycle of CLK sets the residual: a 0.5 + d duty leaves e times IB times 2d at
+       the first summing node (2.3 nA at 3 sigma for 45/55).
+     - moderate
+     - CLK is bounded at 50 +- 1 % in the README. The reviewer of case 38 confirmed the
+       formula within 0.001 nA on four samples.
+     - ``hold`` at 49 and 51 % duty.
+   * - 35
+     - A floor pair outside the exchange puts its difference on the first summing node, about
+       6.6 nA at 3 sigma.
+     - moderate
+     - The floor pair is exchanged on the same phases.
+     - ``exchange`` (``int1_offset_density``).
+   * - 36
+     - A static ``.noise`` of one half over-reports the exchanged devices' flicker, which the
+       exchange moves to 512 kHz.
+     - low
+     - The noise bench says so. The estimate stays conservative.
+     - ``noise``.
+   * - 37
+     - The exchange at the rising edge acts in integrator2 as a small fixed comparator offset
+       (about 0.2 nA), and integrator1's output device is not exchanged.
+     - low
+     - None needed. The output device's error shifts only the mean of x1.
+     - ``modulator``.
+   * - 38
+     - Leak left by the exchange at slow_cold: the 1u transmission gates are nearly off in the
+       middle of the swing (100 to 150 kohm), and their drops reach the return and floor
+       devices' drains. Integrator1's mean leak +0.145 % with 0.156 % sigma over 20 samples,
+       integrator2's +0.130 % with 0.113 %, so both are negative at mean - 3 sigma. 4u gates
+       cut the sigma to 0.031 % but pump 9.3 fC a period (-4.2 nA).
+     - moderate
+     - The return pair and the floor pair are cascoded below their gates. The exchange bench
+       now reads -0.049 to +0.115 % (integrator1) and -0.019 to +0.074 % (integrator2) at
+       3 sigma over 40 samples, so the smallest leak is still just negative (pending).
+     - ``exchange``, 40 samples at slow_cold and fast_hot.
+   * - 39
+     - Integrator1's nominal leak at slow_cold with 1u gates turns negative between the mean
+       points (-0.175 % at 0.58 V).
+     - low
+     - Same cause and fix as case 38.
+     - ``exchange`` at three mean points, ``integrators``.
+   * - 40
+     - Integrator1's copy gain at fast_hot falls below 0.97 under about 0.17 of the branch
+       bias, where the booster loses its tail.
+     - low
+     - The booster's tail was raised to 0.2 uA and its pair made narrower. The booster loop
+       reads 108 deg at fast_hot with the state at 0.1 of its bias, and ``int1_copy_gain``
+       covers the mean points (0.1 to 0.9 of density).
+     - ``loops``, ``integrators``.
+   * - 41
+     - Clock charge per period exceeds about 1 fC at the ends of the state range (-1.09 fC at
+       1.9 times the bias at slow_cold, +4.5 fC at 0.17 times at fast_hot), about 0.2 % of
+       extra leak there.
+     - low
+     - None. At the branch bias it is -0.79 fC at slow_cold and under 0.2 fC elsewhere.
+     - ``hold``.
+   * - 42
+     - The clamp leaves the state 16 mV off its level 30 us after a cold start at slow_cold
+       (1 mV at 60 us).
+     - low
+     - As case 32.
+     - ``modulator`` (``int1_release_offset_mv``).
+   * - 43
+     - The servo's input offset is not exchanged: the Kelvin switches put the copy's drain at
+       the diode's plus the offset in both halves, about 57 nA of hold current per volt. With
+       a 2u/1u pair the clocked hold current read -2.3 to +0.9 nA at 3 sigma at slow_cold.
+     - moderate
+     - The servo pair is 4u/2u. The hold current reads -0.86 to +0.12 nA at 50 % duty and
+       -1.14 to +0.03 nA at the duty bound, which stays pending.
+     - ``hold``, 40 samples at slow_cold.

@@ -226,10 +226,28 @@ Both integrators keep Figure 5 of "Electronically tunable MOS-only current-mode 
 
 - The state diode and its copy (columns A and B), the two PMOS return devices (C and D) and a matched floor pair (E and F) trade places on every clock edge, so each pair's ratio error enters the two halves of a period with opposite signs and cancels to first order in both the leak and the offset at the summing node. Each cell makes `clkn` and `clkp` from its own `clk` port with two inverters.
 - The return servo compares the two columns' own drains through Kelvin switches that carry no current, so the drops of the drain switches stay out of the cancellation. The floor pair (0.1 uA, two servo tail units a side) keeps current in the return input when the state is empty.
-- Integrator1's booster is a pair referenced to the diode's drain, 1u/1u against 8u/1u with a 4:1 PMOS load, so it holds the output column's drain about 0.12 V below the diode's drain over corners. The output column stays saturated and follows the state.
+- Integrator1's booster is a pair referenced to the diode's drain, 0.5u/1u against 4u/1u with a 4:1 PMOS load and a 0.2 uA tail, so it holds the output column's drain about 0.12 V below the diode's drain over corners. The output column stays saturated and follows the state.
+- Every exchange switch is a transmission gate of 1u/0.13u devices. The return pair and the floor pair are cascoded below their switches, from bias diodes inside the cell.
 
 Failures met on the way, all on the schematic:
 
 - **Diode column in triode at slow_cold with PMOS drain switches.** With 1u/0.13u PMOS switches alone and the state held 0.1 V below its level (0.52 V), the switch had 0.52 V of Vsg against a threshold raised by 0.56 V of source-to-well bias, and the diode's drain sat at 0.20 V. The servo's tail was starved (4.6 mV) as well, because its input followed that drain. An NMOS switch alone drops 0.13 V at the top of the swing (0.62 V level, 0.6 uA). Fix: every exchange switch is a transmission gate of a 1u/0.13u NMOS and PMOS (0.5u and 0.3u for the Kelvin switches). Scratch deck at slow_cold, state held from 0.05 to 0.65 uA.
 - **Integrator2 at 35.4 dB at tt, D = 0.9 (one static half).** Integrator1's output cascode had no room. At D = 0.9 the first state sits 61 mV above its replica (0.4 uA) while the second sits 9 mV below its own, and the first booster (a 1:4 pair with an equal load) held the output column's drain only 40 mV below the diode's drain, so the cascode lost its Vds and the output column's conductance loaded the second state node. A 16:1 offset (four 1u/1u against one, 4:1 load) gave 50.7 dB at tt but 36.8 dB at fast_hot, where the first state sits 86 mV above the second. Fix: 1u/1u against 8u/1u with a 4:1 load, an offset of 0.113 to 0.126 V over the corners, which reads 46.3 dB at fast_hot and keeps the output's copy ratio between 0.981 and 0.993 from 0.2 to 0.4 uA.
 - **State driven below its range.** With integrator1 clocked at fast_hot and its state held at 1 nA and then stepped 50 mV lower (below VSS), the servo's input pair loses its tail, and the gate line creeps up by about 10 mV a period, with no ringing. At 30 nA (0.1 of the branch bias) and 0.57 uA (1.9 of it) the gate line settles within one period after the same step and then repeats each period within 0.4 mV, except for spikes of a few mV at the clock edges. Scratch transient, integrator1 alone, 20 periods.
+- **Booster loop below 0 dB at fast_hot with both states at 0.1 of their bias (loops bench).** With the state at 0.20 V the booster's o-side device had 18 mV across it, because the cascode needs only 30 mV of Vgs there, so the booster's output sat on its tail. Fix: a 0.2 uA tail and a 0.5u/1u against 4u/1u pair, which lower the tail by about 50 mV at the same offset. The loop then reads 108 degrees there, and the output stays below 0.98 V at slow_cold with the state at 1.9 of its bias (1.08 V supply).
+
+## Exchange under mismatch
+
+The exchange bench holds each cell alone at its mean points and reads the leak and the offset as the mean of the two static halves, over 40 samples. Without the exchange each half reads about 3.1 % of leak sigma and 11.6 nA of offset sigma at slow_cold. The first cut of the exchange left too much of it at slow_cold, and we tried these cuts, all but the first with the 4u/2u servo pair (`signoff sim signoff/cobcurrentsigma.toml exchange --corner slow_cold --samples 40`, schematic, integrator1's smallest and largest leak at mean -3 and +3 sigma):
+
+| Cut | Leak at -3 / +3 sigma | Hold current at slow_cold, nominal |
+|---|---|---|
+| 1u transmission gates, 2u/1u servo pair | -1.63 / +2.62 % | -0.67 nA |
+| 4u gates on every current path | -0.19 / +0.31 % | -4.96 nA |
+| 4u gates on the floor pair only | -1.90 / +1.70 % | |
+| 1u gates, floor halved, 1.9 pF servo capacitor | -0.93 / +1.23 % | |
+| 1u gates, return pair cascoded | -1.11 / +2.04 % | -0.41 nA |
+| 1u gates, return and floor pairs cascoded | -0.049 / +0.115 % | -0.56 nA |
+
+- **Leak left by the exchange at slow_cold.** At 1.08 V, ss, -40 C the transmission gates are nearly off in the middle of the swing, with 100 to 150 kohm and drops of 27 to 45 mV at 0.55 V, against 4 to 6 mV above 0.7 V. The drops change steeply with the state and differ from gate to gate, and each half uses other gates, so the return pair's and the floor pair's output conductance turn the difference into a leak that the exchange does not cancel. At 1.32 V at the same process and temperature the residual sigma fell to 0.025 %. Fix: the return pair and the floor pair are cascoded below their gates, so their drains no longer see the drops, and the diode and copy columns are Kelvin-sensed as before. Wider gates also cut the residual but pumped 9 fC a period onto the state node.
+- **Clocked hold current follows the servo's offset.** The Kelvin switches put the copy's drain at the diode's drain plus the servo's offset in both halves, so that offset is not exchanged. At slow_cold one sample's servo sat 15 mV off and read -1.73 nA clocked. Fix: the servo pair is 4u/2u in place of 2u/1u, half the offset sigma.
