@@ -9,13 +9,14 @@ setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
 
 # Modulator at Iin = 0.3 uA, typical corner; prints its density error.
-modulator: setup
+modulator: setup gds
 	signoff sim $(CONFIG) modulator --corner tt --at iin=0.3u
 
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-# Drawn cells from their klayout.db scripts. signoff builds nothing, so they come before any run.
+# Drawn cells from their klayout.db scripts. signoff builds nothing, so every target that
+# runs a bench builds them first.
 gds: build/gds/dac.gds build/gds/input_mirror.gds
 
 build/gds/%.gds: layout/%.py layout/rows.py cells/%.spice
@@ -26,14 +27,14 @@ layout-image: gds
 	$(KLAYOUT) -rd cell=dac -r layout/render.py
 	$(KLAYOUT) -rd cell=input_mirror -r layout/render.py
 
-signoff: gds
+signoff: setup gds
 	signoff run $(CONFIG)
 
-benches:
+benches: setup gds
 	signoff sim $(CONFIG) integrators noise gain input_loop loops startup --corner tt
 
 # Block benches at the crossings of the ranges; the table is build/crossings/spec/table.md.
-crossings: setup
+crossings: setup gds
 	signoff sim crossings/crossings.toml integrators gain noise input_loop loops startup modulator --out build/crossings
 
 clean:
