@@ -16,8 +16,7 @@ def figures(folder):
     iin, release, period, vdd, count = measure.read_values(
         os.path.join(folder, "mod_params.txt"), ["p_iin", "p_trel", "p_period", "p_vdd", "p_count"])
     count = int(round(count))
-    sweep1, (iv1,) = measure.read_columns(os.path.join(folder, "mod_iv1.txt"), 1)
-    sweep2, (iv2,) = measure.read_columns(os.path.join(folder, "mod_iv2.txt"), 1)
+    sweep, (diode,) = measure.read_columns(os.path.join(folder, "mod_diode.txt"), 1)
     time, (clock, dout, state1, state2, rep1, rep2, supply) = measure.read_columns(
         os.path.join(folder, "mod_tran.txt"), 7)
 
@@ -34,8 +33,8 @@ def figures(folder):
         "density_error": measure.density_error(ones, count, iin, IREF),
         "ones": ones,
         "power_uw": measure.mean_power_uw(time, supply, vdd, window_start, window_stop),
-        "int1_bias_ratio": measure.bias_ratio(state1[after], level1, sweep1, iv1),
-        "int2_bias_ratio": measure.bias_ratio(state2[after], level2, sweep2, iv2),
+        "int1_bias_ratio": measure.bias_ratio(state1[after], level1, sweep, diode),
+        "int2_bias_ratio": measure.bias_ratio(state2[after], level2, sweep, diode),
         "int1_release_offset_mv": 1e3 * start1,
         "int2_release_offset_mv": 1e3 * start2,
         "x1_at_release": measure.state_units(start1, C1, IREF, period),

@@ -107,11 +107,12 @@ def mean_power_uw(time, supply_current, vdd, start, stop):
 def bias_ratio(state, level, sweep, current, share=0.9):
     """Peak use of an integrator's branch bias by its state.
 
-    `sweep` and `current` are the cell's own output I-V with its state node forced, `level` is
-    the operating point (its replica level) and `state` the state node's voltage over the run.
-    The state current is I(V) - I(level), and the branch bias is IB = I(level). Up to `share` of
-    IB the ratio is |state current| / IB. Past that point the I-V may clip, so the ratio goes on
-    growing with the voltage excursion, scaled to reach `share` at the `share` point."""
+    `sweep` and `current` are the I-V of a copy of the state diode (gate and drain joined),
+    `level` is the operating point (the replica level) and `state` the state node's voltage over
+    the run. The state current is I(V) - I(level), and the branch bias is IB = I(level). Up to
+    `share` of IB the ratio is |state current| / IB. Below the low `share` point the diode is in
+    weak inversion and its current tells little, so the ratio goes on growing with the voltage
+    excursion, scaled to reach `share` at the `share` point, and likewise above the high one."""
     sweep = np.asarray(sweep, dtype=float)
     current = np.asarray(current, dtype=float)
     if len(sweep) < 3 or not np.all(np.diff(sweep) > 0):

@@ -42,23 +42,20 @@ rstep step 0 1meg
 .include $ROOT/cells/cobcurrentsigma.spice
 xdut vdd 0 iin iref clk rst dout cobcurrentsigma
 
-* OUTPUT I-V OF EACH INTEGRATOR, STATE NODE FORCED
-vivdd vivdd 0 {vdd}
-vforce force 0 0.55
-vo1 o1 0 0.55
-vo2 o2 0 {vdd-0.5}
-vr2 r2 0 {vdd-0.5}
-ib1 b1 0 0.3u
-ib2 b2 0 0.3u
-xiv1 vivdd 0 force o1 0 0 b1 ivdrive1 ivdrive1 ivboost1 ivboost1 integrator1
-xiv2 vivdd 0 force o2 r2 0 0 b2 ivdrive2 ivdrive2 integrator2
+* STATE DIODE
+* A copy of the state column, gate and drain joined, gives the current that each state
+* voltage stands for. Extraction adds only capacitance, so its DC curve holds for a drawn
+* integrator too.
+vdiode diode 0 0.55
+xda diode diode dmid 0 sg13_lv_nmos w=0.2u l=8u
+xdb dmid diode 0 0 sg13_lv_nmos w=0.2u l=8u
 
 .control
 * Twelve digits, because the 2 ns breakpoints give steps that six digits cannot tell apart.
 set numdgt=12
-dc vforce 0 $&supply 5m
-wrdata mod_iv1.txt -i(vo1)
-wrdata mod_iv2.txt -i(vo2)
+save v(clk) v(dout) v(xdut.s1) v(xdut.s2) v(xdut.xi1.rep) v(xdut.xi2.rep) vdd#branch vdiode#branch
+dc vdiode 0 $&supply 5m
+wrdata mod_diode.txt -i(vdiode)
 tran 50n $&stop_time 0 200n
 let isupply = -i(vdd)
 wrdata mod_tran.txt v(clk) v(dout) v(xdut.s1) v(xdut.s2) v(xdut.xi1.rep) v(xdut.xi2.rep) isupply

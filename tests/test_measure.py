@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from cobcurrentsigma import measure
+from cobcurrentsigma import bench_modulator, measure
 
 PERIOD = 1.953125e-6
 VDD = 1.2
@@ -210,6 +210,85 @@ def test_replica_excursion_refuses_a_short_run():
         measure.replica_excursion(time, replica, release, PERIOD)
     with pytest.raises(measure.MeasureError):
         measure.replica_excursion(time, replica, PERIOD, PERIOD)
+
+
+# MODULATOR POST
+
+def write_modulator_run(folder, peak1=0.1, dip2=0.12, count=8):
+    """A run with a known answer: ones on every fourth cycle, 10 uA of supply, linear diode I-V.
+
+    State 1 rises by `peak1` over its replica at 0.55 V and state 2 falls by `dip2` below its
+    replica at 0.5 V, each for one period after release. Before release state 1 swings
+    further, which the bias use must not see."""
+    release = 16 * PERIOD + 50e-9
+    stop = release + (33 + count) * PERIOD
+    time, clock = clock_wave(int(np.ceil(stop / PERIOD)))
+    time, clock = time[time <= stop], clock[time <= stop]
+    dout = data_wave(time, [k % 4 == 0 for k in range(int(stop / PERIOD) + 2)])
+    rep1 = np.full_like(time, 0.55)
+    rep2 = np.full_like(time, 0.5)
+    state1 = rep1.copy()
+    state2 = rep2.copy()
+    state1[time < release - 2 * PERIOD] += 0.3
+    state1[np.abs(time - release) < 0.25 * PERIOD] -= 0.02
+    state1[(time > release + 10 * PERIOD) & (time < release + 11 * PERIOD)] += peak1
+    state2[(time > release + 20 * PERIOD) & (time < release + 21 * PERIOD)] -= dip2
+    rep1[(time > release - 1.5 * PERIOD) & (time < release - 0.5 * PERIOD)] -= 0.003
+    supply = np.full_like(time, 10e-6)
+    columns = [clock, dout, state1, state2, rep1, rep2, supply]
+    rows = [" ".join(f"{t:.12e} {value:.12e}" for value in values) for t, values in zip(time, np.array(columns).T)]
+    (folder / "mod_tran.txt").write_text("\n".join(rows) + "\n")
+
+    sweep = np.linspace(0, VDD, 241)
+    diode = np.clip(BIAS + 1.5e-6 * (sweep - 0.55), 0, None) + 1e-15 * sweep
+    (folder / "mod_diode.txt").write_text("".join(f"{v:.12e} {i:.12e}\n" for v, i in zip(sweep, diode)))
+    (folder / "mod_params.txt").write_text(
+        f"p_iin = 3e-07\np_trel = {release!r}\np_period = {PERIOD!r}\np_vdd = {VDD}\np_count = {count}\n")
+
+
+def test_modulator_figures_known_answers(tmp_path):
+    write_modulator_run(tmp_path)
+    values = bench_modulator.figures(tmp_path)
+    assert values["ones"] == 2
+    assert values["density_error"] == pytest.approx(0.05)
+    assert values["power_uw"] == pytest.approx(12.0)
+    # Around 0.5 V the diode carries 0.225 uA, so a dip of 0.12 V takes 0.18 uA of it.
+    assert values["int1_bias_ratio"] == pytest.approx(0.5, rel=1e-3)
+    assert values["int2_bias_ratio"] == pytest.approx(0.8, rel=1e-3)
+    assert values["int1_release_offset_mv"] == pytest.approx(-20.0, abs=0.01)
+    assert values["int2_release_offset_mv"] == pytest.approx(0.0, abs=0.01)
+    assert values["x1_at_release"] == pytest.approx(measure.state_units(-0.02, 45e-12, 1e-6, PERIOD))
+    assert values["int1_replica_excursion_mv"] == pytest.approx(-3.0, abs=1e-6)
+    assert values["int2_replica_excursion_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_modulator_figures_keep_each_integrator_apart(tmp_path):
+    write_modulator_run(tmp_path, peak1=0.16, dip2=0.05)
+    values = bench_modulator.figures(tmp_path)
+    assert values["int1_bias_ratio"] == pytest.approx(0.8, rel=1e-3)
+    assert values["int2_bias_ratio"] == pytest.approx(1.5e-6 * 0.05 / 0.225e-6, rel=1e-3)
+
+
+@pytest.mark.parametrize("name", ["mod_diode.txt", "mod_tran.txt", "mod_params.txt"])
+def test_modulator_figures_refuse_a_missing_file(tmp_path, name):
+    write_modulator_run(tmp_path)
+    (tmp_path / name).unlink()
+    with pytest.raises(OSError):
+        bench_modulator.figures(tmp_path)
+
+
+def test_modulator_figures_refuse_a_garbled_or_falling_diode(tmp_path):
+    write_modulator_run(tmp_path)
+    path = tmp_path / "mod_diode.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:100] + ["0.5 nan-ish"] + lines[101:]) + "\n")
+    with pytest.raises(measure.MeasureError):
+        bench_modulator.figures(tmp_path)
+    write_modulator_run(tmp_path)
+    sweep, current = np.loadtxt(path, unpack=True)
+    path.write_text("".join(f"{v:.12e} {i:.12e}\n" for v, i in zip(sweep, current[::-1])))
+    with pytest.raises(measure.MeasureError):
+        bench_modulator.figures(tmp_path)
 
 
 # POST RUNNER
