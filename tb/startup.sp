@@ -1,7 +1,10 @@
 startup: DAC and bias tree from a supply ramp, IREF from a source with compliance to VDD
 
-.param ramp=1u cpin=1p
+.param ramp=1u cpin=1p late=0
 .param hold=31.25u
+.param span=150u
+.param pd_a=0 pd_b=0.1u       $ photodiode currents of copies a and b, the two slowest to settle
+.csparam span={span}
 * The 1 pS shunts keep the slow_cold run of the second-cut integrators from stopping with
 * 'timestep too small' at 12.7 us, as the tree's lines come up.
 .option method=gear gmin=1e-15 rshunt=1e12
@@ -9,9 +12,10 @@ startup: DAC and bias tree from a supply ramp, IREF from a source with complianc
 * SUPPLY, REFERENCE AND RESET
 * RST rises with the supply and falls 16 clock periods after the supply is final, as
 * long as the modulator bench holds it. The reference is a PMOS mirror whose input
-* current ramps with the supply, so the pin never rises above VDD.
+* current ramps with the supply, so the pin never rises above VDD. In the late case its
+* ramp starts `late` after time zero instead.
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
-iset set 0 pwl(0 0 {ramp} 1u)
+iset set 0 pwl({late} 0 {late+ramp} 1u)
 xsource set set vdd vdd sg13_lv_pmos w=10u l=10u
 vrsts rsts 0 pwl(0 0 {ramp} {vdd} {ramp+hold} {vdd} {ramp+hold+2n} 0)
 rrst rsts rst 500
@@ -45,7 +49,7 @@ elevel2_a level2_a 0 xint2_a.rep 0 1
 vint1out_a level2_a int1out_a 0
 xcmpplus_a int2out_a int2out_a vdd vdd sg13_lv_pmos w=8u l=2u
 xcmpminus_a int2ref_a int2ref_a vdd vdd sg13_lv_pmos w=8u l=2u
-ipd_a iin_a 0 0
+ipd_a iin_a 0 pwl(0 0 {ramp} {pd_a})
 cpd_a iin_a 0 2p
 xstage_a vdd 0 iin_a cg_a rgc_a rgc_a load_stage_a input_stage
 xmirror_a vdd 0 cg_a mirrorout_a 0 rst load_mirror_a load_stage_a input_mirror
@@ -74,20 +78,23 @@ elevel2_b level2_b 0 xint2_b.rep 0 1
 vint1out_b level2_b int1out_b 0
 xcmpplus_b int2out_b int2out_b vdd vdd sg13_lv_pmos w=8u l=2u
 xcmpminus_b int2ref_b int2ref_b vdd vdd sg13_lv_pmos w=8u l=2u
-ipd_b iin_b 0 0
+ipd_b iin_b 0 pwl(0 0 {ramp} {pd_b})
 cpd_b iin_b 0 2p
 xstage_b vdd 0 iin_b cg_b rgc_b rgc_b load_stage_b input_stage
 xmirror_b vdd 0 cg_b mirrorout_b 0 rst load_mirror_b load_stage_b input_mirror
 vmirrorout_b level1_b mirrorout_b 0
 
 .control
+* Settling runs: two supply ramps, two pin capacitances, IREF with the supply. Each reset
+* drops the saved vector list, so it is given again.
 foreach ramp 1u 1m
   foreach cap 1p 10p
     alterparam ramp = $ramp
     alterparam cpin = $cap
     reset
+    save vout1_a#branch vout2_b#branch vsum2_a#branch vhalf_a#branch vint1_a#branch vint2_a#branch vstage_a#branch vmirror_a#branch vdac_a#branch vservo_a#branch vbuffer_a#branch v(iin_a) v(iin_b)
     let final = $ramp
-    let stop = final + 91.25u
+    let stop = final + $&span
     let start = final - 2u
     if start < 0
       let start = 0
@@ -104,9 +111,33 @@ foreach ramp 1u 1m
     let level = i(vdac_a)
     let tail = i(vservo_a)
     let buffer = i(vbuffer_a)
-    wrdata startup_{$ramp}_{$cap}.txt out1 out2 sum2 half int1 int2 stage mirror level tail buffer
+    wrdata startup_{$ramp}_{$cap}.txt out1 out2 sum2 half int1 int2 stage mirror level tail buffer v(iin_a) v(iin_b)
     echo "final_{$ramp}_{$cap} = $&final" >> startup_cases.txt
   end
 end
+
+* Late reference: IREF reaches 1 uA 40 us after a 1 us supply ramp, into 10 pF
+alterparam ramp = 1u
+alterparam cpin = 10p
+alterparam late = 40u
+reset
+save vout1_a#branch vout2_b#branch vsum2_a#branch vhalf_a#branch vint1_a#branch vint2_a#branch vstage_a#branch vmirror_a#branch vdac_a#branch vservo_a#branch vbuffer_a#branch v(iin_a) v(iin_b)
+let arrival = 41u
+echo "arrival_late = $&arrival" >> startup_cases.txt
+let stop = arrival + $&span
+let start = arrival - 3u
+tran 100n $&stop $&start
+let out1 = i(vout1_a)
+let out2 = i(vout2_b)
+let sum2 = i(vsum2_a)
+let half = i(vhalf_a)
+let int1 = i(vint1_a)
+let int2 = i(vint2_a)
+let stage = i(vstage_a)
+let mirror = i(vmirror_a)
+let level = i(vdac_a)
+let tail = i(vservo_a)
+let buffer = i(vbuffer_a)
+wrdata startup_late.txt out1 out2 sum2 half int1 int2 stage mirror level tail buffer v(iin_a) v(iin_b)
 .endc
 .end
