@@ -1,8 +1,8 @@
-startup: DAC and bias tree from a supply ramp, IREF from a source with compliance to VDD
+startup: DAC, bias tree and IIN pin from a supply ramp, IREF from a source with compliance to VDD
 
 .param ramp=1u cpin=1p late=0
 .param hold=31.25u
-.param span=150u
+.param span=150u              $ run after the supply is final; the IIN pin needs 120 us at tt
 .param pd_a=0 pd_b=0.1u       $ photodiode currents of copies a and b, the two slowest to settle
 .csparam span={span}
 * The 1 pS shunts keep the slow_cold run of the second-cut integrators from stopping with
