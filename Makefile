@@ -31,7 +31,7 @@ signoff: setup gds
 	signoff run $(CONFIG)
 
 benches: setup gds
-	signoff sim $(CONFIG) integrators noise gain input_loop loops startup --corner tt
+	signoff sim $(CONFIG) integrators noise gain input_loop loops startup exchange hold --corner tt --samples 0
 
 # Block benches at the crossings of the ranges; the table is build/crossings/spec/table.md.
 crossings: setup gds
