@@ -70,9 +70,15 @@ make gds          # drawn cells into build/gds/, which every sign-off run needs 
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | IIN | analog | photodiode cathode; Iin flows out of the pin into the photodiode, anode at VSS |
 | IREF | analog | 1 uA flows into the pin, which sits at 0.35 to 0.62 V over the corners; the source may add 1 to 10 pF to the pin |
-| CLK | input | 512 kHz; the comparator decides on the rising edge |
-| RST | input | active high; clamps both states, dumps the input and DAC currents, clears the latches; hold it for at least 31 us after VDD and IREF have settled, as the benches do |
+| CLK | input | 512 kHz with a duty cycle of 50 +- 1 %; the comparator decides on the rising edge, and both integrators exchange their matched pairs on both edges |
+| RST | input | active high; clamps both states, dumps the input and DAC currents, clears the latches; hold it for at least 26 us after VDD and IREF reach their final values, as the benches do (release 31.3 us after a 5 us ramp starts) |
 | DOUT | output | one-bit stream, changes just after the falling edge of CLK, read on the rising edge |
+
+## Start-up
+
+RST must stay high for at least 26 us after VDD and IREF reach their final values, which is when the DAC outputs and every branch bias are within 1 % (32.5 to 33.7 us after the supply at the three corners, startup bench, schematic with the DAC and the mirror extracted). The input stage is slower when the photodiode is dark, because only the 25 nA dark sink pulls the 2 pF pin down from near 0.63 V. The IIN pin is within 10 mV of its level 120 us after the supply at tt and 88.6 us at fast_hot with no photocurrent, and about 148 us at slow_cold. After RST release the loop needs its 32 settling cycles (62.5 us). The first valid sample therefore comes about 150 us after power-up in the worst case. This is above the 50 us of the start-up row and stands in `signoff/pending`.
+
+IREF must arrive with the supply. IREF applied 40 us after the supply makes out1 overshoot to 6.7 times its final current at tt with 10 pF on the pin, while RST is still high.
 
 ## Blocks
 
@@ -80,8 +86,8 @@ make gds          # drawn cells into build/gds/, which every sign-off run needs 
 |---|---|
 | `input_stage` | regulated cascode holding IIN at 0.11 to 0.27 V, with a 25 nA dark bias that keeps its loop alive at Iin = 0 |
 | `input_mirror` | cascoded PMOS 1:1 mirror (nine 10u/10u units a side), dark-bias cancellation on the input stage's dark line, output dumped during RST |
-| `integrator1` | lossless integrator on 45 pF (six 7.5 pF MIM units): state diode, feedback copy and PMOS return, whose gate line a small servo drives so that the copy's drain sits on the state node; 1:1 output through a regulated cascode; always-on reset replica at seven times the branch bias |
-| `integrator2` | the same topology on 15 pF (two units) with a plain output into the comparator, and a replica output that sets the comparator's threshold |
+| `integrator1` | lossless integrator on 45 pF (six 7.5 pF MIM units): state diode and feedback copy, cascoded PMOS return pair and a 0.1 uA cascoded floor pair, each pair exchanged through transmission gates on both CLK edges; a servo drives the return's gate line so that the copy's drain, sensed through Kelvin switches, sits at the diode's; 1:1 output through a cascode whose booster holds the output column's drain 0.12 V below the diode's; always-on reset replica at seven times the branch bias |
+| `integrator2` | the same topology and exchange on 15 pF (two units) with a plain output into the comparator, and a replica output that sets the comparator's threshold |
 | `dac` | array of 10u/10u NMOS units: a cascoded reference whose pin drives the gate line through a follower, a servo that holds the reference drain at the cell's, cascoded steering cells; out1 sinks Iref when b = 1, out2 sinks Iref/4 when b = 0 |
 | `comparator` | double-tail comparator: PMOS diode loads, integrating PMOS pre-stage, tail-less NMOS latch of StrongARM form and NOR SR latch cleared by RST (the deviation from a plain StrongARM is in the design review) |
 | `retiming_latch` | static latch open while CLK is low, b forced to 0 by RST, DOUT buffer |
@@ -104,7 +110,7 @@ Each drawn cell has a configuration of its own (`signoff/dac.toml`, `signoff/inp
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit per block |
 | `layout/` | klayout.db scripts of the drawn cells, and `render.py`, which generates the layout pictures in `doc/` (`make layout-image`) |
-| `tb/` | the sign-off benches (`modulator`, `integrators`, `noise`, `gain`, `input_loop`, `loops`, `startup`) and the DAC's own `dac_gain`; `tb/blocks/` holds block benches with their own configurations |
+| `tb/` | the sign-off benches (`modulator`, `integrators`, `noise`, `gain`, `input_loop`, `loops`, `startup`, and `exchange` and `hold`, which run each integrator alone in its two static halves and clocked), the DAC's own `dac_gain` and the mirror's `mirror_gain`; `tb/blocks/` holds block benches with their own configurations |
 | `crossings/` | the configuration of the crossing corners, outside the sign-off |
 | `cobcurrentsigma/` | measurement code that turns the benches' waveforms into figures |
 | `tests/` | tests of that code |

@@ -251,3 +251,14 @@ The exchange bench holds each cell alone at its mean points and reads the leak a
 
 - **Leak left by the exchange at slow_cold.** At 1.08 V, ss, -40 C the transmission gates are nearly off in the middle of the swing, with 100 to 150 kohm and drops of 27 to 45 mV at 0.55 V, against 4 to 6 mV above 0.7 V. The drops change steeply with the state and differ from gate to gate, and each half uses other gates, so the return pair's and the floor pair's output conductance turn the difference into a leak that the exchange does not cancel. At 1.32 V at the same process and temperature the residual sigma fell to 0.025 %. Fix: the return pair and the floor pair are cascoded below their gates, so their drains no longer see the drops, and the diode and copy columns are Kelvin-sensed as before. Wider gates also cut the residual but pumped 9 fC a period onto the state node.
 - **Clocked hold current follows the servo's offset.** The Kelvin switches put the copy's drain at the diode's drain plus the servo's offset in both halves, so that offset is not exchanged. At slow_cold one sample's servo sat 15 mV off and read -1.73 nA clocked. Fix: the servo pair is 4u/2u in place of 2u/1u, half the offset sigma.
+
+## Benches on the third cut
+
+- **Modulator run of 16.1 min of CPU at tt, 0.3 uA** with the exchange switching on both clock edges, against 7 min 51 s on the second cut. Fix: the two whole-integrator copies that gave the output I-V for the bias-use figures (about 210 devices) are gone. The bias use is read from a copy of the state diode column swept in a DC run, and the deck saves only the eight vectors the post reads. That gave 11.7 min (51,775 time points). Breakpoints every 4 ns instead of 2 ns cut the points to 38,896 but stopped with 'timestep too small' on iin at fast_hot, 0.5 uA, 19.3 ns after a rising edge. No breakpoints cut the points to 26,217 but did not save CPU and moved power_uw by 8 %. Both were taken out again. The run stays above the 5 min budget (pending).
+- **A modulator run killed by signoff's 30-minute limit** at 820 s of CPU with six runs sharing two CPUs. The modulator and startup benches now allow 60 minutes.
+- **IIN settles slowly from power-up (startup bench, schematic).** With no photocurrent the pin starts near 0.63 V and falls at about 7 mV/us (25 nA into the pin and the stage's capacitance), undershoots to 0.10 V and is within 10 mV of 0.192 V only 120 us after the supply at tt, 88.6 us at fast_hot and about 148 us at slow_cold. At 0.1 uA it dips to -0.05 V. The bench's `settle_us` now waits for the pin at 0 and 0.1 uA, so the start-up row is missed. Open; a faster pull-down of the pin during RST is the likely cure.
+- **Late IREF.** With IREF arriving 40 us after a 1 us supply ramp and 10 pF on the pin, out1 peaks at 6.7 (tt), 6.8 (slow_cold) and 1.14 (fast_hot) times its final value. The currents settle 29 to 30 us after IREF arrives. Open (design review, case 27).
+- **ngspice `reset` drops the `save` list**, and a vector made with `let` before a `tran` is not visible after it. The startup deck repeats `save` after each `reset` (memory fell from 850 MB to 110 MB) and writes the late case's arrival before the transient.
+- **A loop below 0 dB at every frequency** has no crossover to read. The loops post prints its largest loop gain and leaves `phase_margin_deg` unmeasured, so the row fails rather than passing on a loop that does not regulate.
+- **The integrators bench takes about 10 min a corner**, twice the second cut's, because each density point now runs both static halves with its own mean-point search. `option noopiter` halved the time per operating point but lost the operating point at D = 0.9 and was taken out again.
+- **The hold bench integrates its current on a 1 pF capacitor inside the deck.** A trapezoid over the printed points read -0.60 nA where the circuit gave -0.52 nA, and trtol = 1 was needed for successive ten-period windows to agree within 0.01 nA.
