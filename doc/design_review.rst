@@ -246,9 +246,10 @@ and found no serious fault. Cases 27 and 28 are that review's findings. Cases ma
        In the startup bench's own case every branch bias reaches +166 % at 18 us, hidden while
        RST is high.
      - minor
-     - Open. Start-up device gated from the pin, or the datasheet requires IREF 25 us before
-       RST is released.
-     - ``startup`` with a late-IREF case and the peak of each current printed (not built).
+     - Open. The README requires IREF to arrive with the supply. On the third cut the late
+       case reads out1 peaks of 6.7, 6.8 and 1.14 times its final value at tt, slow_cold and
+       fast_hot, and the currents settle 29 to 30 us after IREF arrives.
+     - ``startup`` (``late_peak_ratio``, ``settle_late_us``).
    * - 28
      - Startup bench: ``settle_us`` cannot read below the 31.25 us RST hold, because out1, out2
        and ID2/2 are dumped during RST. The currents that RST does not move settle at 18.8 us
