@@ -26,6 +26,11 @@ Every block row is met at every crossing. The smallest margins are integrator1's
 85 C, 1.08 V (42.3 dB, 2.3 dB above the 40 dB row) and the DAC loops at ss, -40 C, 1.08 V with
 fast passives (51.8 degrees).
 
-The modulator's 512-cycle run at 0.9 uA, ff, 85 C, 1.08 V gave no figure: with other
-simulations sharing the machine it had not finished when signoff's 30-minute limit ran out. The
-bench now allows 120 minutes, and the run is still to be made.
+The table above is from the second-cut integrators and was not rerun on the third cut.
+
+The modulator's 512-cycle run at 0.9 uA, ff, 85 C, 1.08 V was made on the third-cut integrators
+(`signoff sim crossings/crossings.toml modulator --corner fast_hot_low --at iin=0.9u --at
+counted=512`, schematic integrators with the DAC and the input mirror as schematics too). It
+counted 459 ones in 512 cycles, a density error of 0.0035, with bias uses of 0.684 (integrator1)
+and 0.394 (integrator2) and 21.8 uW. It took 2,308 s of CPU and 47 min of wall time on a
+loaded machine.
