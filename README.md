@@ -15,37 +15,44 @@ Here b is the latched decision (1 steers the DAC's first output into s1), ID2 = 
 
 ## Results
 
-Figures from a whole `.ci/run` with an empty HOME on a clean clone of commit 878dcc9 (every configuration in `signoff/`, CI exit 0). The models configuration (`signoff/cobcurrentsigma.toml`, verdict SIGNOFF OPEN) simulates the DAC and the input mirror from their extracted layouts and every other cell from its schematic, so its figures are in the mixed column. The schematic column is filled where a run used every cell's schematic. The margin is the worst figure's distance from its limit. Open rows stand in `signoff/pending` with their reasons.
+Figures from a whole `.ci/run` with an empty HOME on a clean clone of commit 118fb71 (every configuration in `signoff/`, CI exit 0). The models configuration (`signoff/cobcurrentsigma.toml`, verdict SIGNOFF OPEN) simulates the DAC and the input mirror from their extracted layouts and every other cell from its schematic, so its figures are in the mixed column. The schematic column is filled where a run used every cell's schematic. The margin is the worst figure's distance from its limit. Open rows stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Schematic | DAC and mirror extracted, the rest schematic | Where | Margin | Status |
 |---|---|---|---|---|---|---|
 | Ones-density error at 0.3 uA, 128 cycles after 32, typical | at most 0.015 | 0.0031 (`signoff/schematic.toml`) | 0.0031 | tt | 0.0119 | met |
-| Ones-density error at 0.3 uA, every corner | at most 0.025 | | 0.0109 | fast_hot | 0.0141 | met |
-| First integrator's peak state current over its bias, 0.1 to 0.9 uA | at most 1 | | 0.746 | slow_cold, 0.9 uA | 0.254 | met |
-| Second integrator's peak state current over its bias, 0.1 to 0.9 uA | at most 1 | | 0.569 | slow_cold, 0.9 uA | 0.431 | met |
+| Ones-density error at 0.3 uA, every corner | at most 0.025 | | 0.0109 | slow_cold | 0.0141 | met |
+| First integrator's peak state current over its bias, 0.1 to 0.9 uA | at most 1 | | 0.754 | slow_cold, 0.9 uA | 0.246 | met |
+| Second integrator's peak state current over its bias, 0.1 to 0.9 uA | at most 1 | | 0.703 | tt, 0.1 uA | 0.297 | met |
 | Input stage's loop phase margin, 2 pF photodiode | at least 45 deg | | 68.0 deg | tt | 23.0 deg | met |
-| Phase margin of the feedback amplifiers (DAC line and servo, integrators' return servos and cascode booster), IREF pin 1 and 10 pF | at least 45 deg | | 57.5 deg | fast_hot | 12.5 deg | met, with the states at their replica levels (design review, case 29) |
-| Start-up of the DAC outputs and branch biases, ramps of 1 us and 1 ms | at most 50 us | | 33.7 us | slow_cold | 16.3 us | met (includes the 31.25 us RST hold) |
-| DC current gain of the first integrator, worst of D = 0.1, 0.5, 0.9 | at least 40 dB | | 43.9 dB | fast_hot, D = 0.9 | 3.9 dB | met |
-| DC current gain of the second integrator | at least 40 dB | | 49.7 dB | fast_hot | 9.7 dB | met |
-| Input-referred noise at 0.5 uA, 10 Hz to 1 kHz (.noise estimate) | at most 150 pA | | 93.3 pA | slow_cold | 56.7 pA | met |
-| Full-scale gain error, 3 sigma of 40 samples | within +-3 % | | -0.95 % | slow_cold | 2.05 % | met |
-| Supply power at 0.1, 0.5 and 0.9 uA | at most 90 uW | | 22.6 uW | tt, 0.9 uA | 67.4 uW | met |
+| Phase margin of the feedback amplifiers (DAC line and servo at IREF pin 1 and 10 pF, integrators' return servos and cascode booster with the states at 0.1, 1 and 1.9 of their bias in both static halves) | at least 45 deg | | 56.2 deg | fast_hot, return servos at 0.1 | 11.2 deg | met |
+| Start-up of the DAC outputs, branch biases and the IIN pin, ramps of 1 us and 1 ms | at most 50 us | | 120.2 us (tt), 88.6 us (fast_hot), no figure at slow_cold | tt | -70.2 us | open (pending): the IIN pin settles slowly without photocurrent, and the slow_cold run stopped at 0.48 us |
+| DC current gain of the first integrator, mean of the two static halves, worst of D = 0.1, 0.5, 0.9 | at least 40 dB | | 49.9 dB | fast_hot | 9.9 dB | met |
+| DC current gain of the second integrator | at least 40 dB | | 47.7 dB | fast_hot | 7.7 dB | met |
+| Input-referred noise at 0.5 uA, 10 Hz to 1 kHz (.noise estimate, one static half) | at most 150 pA | | 109.7 pA | slow_cold | 40.3 pA | met |
+| Full-scale gain error, 3 sigma of 40 samples | within +-3 % | | -1.04 % | slow_cold | 1.96 % | met |
+| Supply power at 0.1, 0.5 and 0.9 uA | at most 90 uW | | 24.2 uW | tt, 0.9 uA | 65.8 uW | met |
 | Peak SNDR in a 1 kHz band, model | at least 56 dB | | | | | open: no model yet |
 | Model against transistors, ones-density at 0.3 uA | at most 0.015 | | | | | open: no model yet |
 | Common-gate headroom of the input stage (project row) | at least 50 mV | | 174.5 mV | slow_cold | 124.5 mV | met |
-| Density shift from the input path's offset, 3 sigma of 40 samples (project row) | within +-0.005 | | -0.0015 | slow_cold | 0.0035 | met |
-| Input-referred noise at 0.1 and 0.9 uA (project row) | at most 150 pA | | 96.6 pA | slow_cold, 0.9 uA | 53.4 pA | met |
-| Replica line's move through RST release, integrator1 / integrator2 (project rows) | within +-10 mV | | -2.65 / -2.18 mV | tt, 0.5 uA | 7.3 mV | met |
+| Density shift from the input path's offset, 3 sigma of 40 samples (project row) | within +-0.005 | | -0.0018 | slow_cold | 0.0032 | met |
+| Input-referred noise at 0.1 and 0.9 uA (project row) | at most 150 pA | | 112.6 pA | slow_cold, 0.9 uA | 37.4 pA | met |
+| Replica line's move through RST release, integrator1 / integrator2 (project rows) | within +-10 mV | | -2.62 / -2.45 mV | tt, 0.5 uA | 7.4 mV | met |
+| Smallest effective leak of each integrator, mean - 3 sigma of 40 samples (project rows, `exchange`) | at least 0 | -0.049 / -0.019 % | | slow_cold | -0.049 % | open (pending) |
+| Largest effective leak of each integrator, mean + 3 sigma of 40 samples (project rows, `exchange`) | at most 1 % | 0.300 / 0.249 % | | fast_hot | 0.700 % | met |
+| Integrator1's own offset at the first summing node as density, 3 sigma of 40 samples (project row, `exchange`) | within +-0.005 | -0.00061 | | fast_hot | 0.0044 | met |
+| Integrator1's clocked hold current, 50 % duty, nominal / 3 sigma of 40 samples (project rows, `hold`) | within +-1 nA | -0.44 / -0.86 nA | | fast_hot / slow_cold | 0.14 nA | met |
+| The same at the 49/51 % duty bound (project rows, `hold`) | within +-1 nA | -0.44 / -1.14 nA | | fast_hot / slow_cold | -0.14 nA | open (pending) |
 | DAC's own full-scale gain error, 3 sigma of 40 samples (`signoff/dac.toml`) | within +-3 % | | 2.51 % (DAC extracted) | slow_cold | 0.49 % | met |
 | Input mirror's own full-scale gain error, 3 sigma of 40 samples (`signoff/input_mirror.toml`) | within +-3 % | | 0.43 % (mirror extracted) | slow_cold | 2.57 % | met |
 | Peak SNDR, stretch | at least 62 dB | | | | | not measured |
-| First integrator's DC gain, stretch | at least 50 dB | | 43.9 dB | fast_hot | -6.1 dB | missed (printed only) |
-| Second integrator's DC gain, stretch | at least 50 dB | | 49.7 dB | fast_hot | -0.3 dB | missed (printed only) |
+| First integrator's DC gain, stretch | at least 50 dB | | 49.9 dB | fast_hot | -0.1 dB | missed (printed only) |
+| Second integrator's DC gain, stretch | at least 50 dB | | 47.7 dB | fast_hot | -2.3 dB | missed (printed only) |
 
-The DAC and the input mirror pass the kit's DRC and LVS in their own configurations, and the DAC's planted layout fault (its capacitors' via stacks left out) and the input stage's planted circuit fault (compensation left out) are both caught. The block benches also ran once at seven crossings of the ranges on the schematics (`doc/crossings.md`), where every block row is met.
+Integrator1's incremental output gain (`int1_copy_gain`, printed by the integrators bench, no row) reads 0.989 to 0.995 over the three corners against 1 +- 0.03. The exchange and hold benches run each integrator alone, so their figures are from the schematic only.
 
-The whole `.ci/run` took 213 min of CPU (user time of every child, as CI prints it) and 28 min of wall time on 8 cores, with the four configurations running side by side. That is over the 150 min of CPU allowed, and stands in `signoff/pending`: the thirteen modulator runs take about 8 min each.
+The DAC and the input mirror pass the kit's DRC and LVS in their own configurations, and the DAC's planted layout fault (its capacitors' via stacks left out) and the input stage's planted circuit fault (compensation left out) are both caught.
+
+The whole `.ci/run` took 349 min of CPU (user time of every child, as CI prints it) and 56 min of wall time on 8 cores, with the four configurations running side by side and one other simulation sharing the machine. One modulator run at tt, 0.3 uA took 949 s of CPU on that loaded machine (11.7 min on a quieter one). Both are over their budgets and stand in `signoff/pending`.
 
 ## Sign-off
 
@@ -98,7 +105,7 @@ IREF must arrive with the supply. IREF applied 40 us after the supply makes out1
 
 The DAC and the input mirror are drawn. Each has one short klayout.db script under `layout/` that lists its rows of devices, bottom to top, and hands them to `layout/rows.py`, which places the kit's PCells in that order and wires every net itself on its own Metal3 track in the channel above each row, with Metal4 columns between rows. Each device's size and nets are read from the cell's SPICE file. The DAC's 10u/10u units form a common-centroid array inside a ring of dummies (reference and out1 as a checkerboard, out2 and the ID2/2 stack on the middle rows), and the mirror's 18 units form a 3 x 7 common-centroid grid with a dummy column and a dummy ring. The dummies are in the schematics too.
 
-Each drawn cell has a configuration of its own (`signoff/dac.toml`, `signoff/input_mirror.toml`) that runs the kit's DRC, netgen LVS and Magic capacitance extraction, and holds the extracted cell to one row, its full-scale gain error at slow_cold (3 sigma of 40 samples, within +-3 %). The DAC's configuration also plants a layout fault (the capacitors' via stacks left out), which LVS catches. The models configuration simulates both cells extracted in every bench. The integrators are not drawn yet. `signoff/schematic.toml` keeps the typical density row on the schematics of every cell.
+Each drawn cell has a configuration of its own (`signoff/dac.toml`, `signoff/input_mirror.toml`) that runs the kit's DRC, netgen LVS and Magic capacitance extraction, and holds the extracted cell to one row, its full-scale gain error at slow_cold (3 sigma of 40 samples, within +-3 %). The DAC's configuration also plants a layout fault (the capacitors' via stacks left out), which LVS catches. The models configuration simulates both cells extracted in every bench. The integrators (third cut, with the exchange) are not drawn yet. `signoff/schematic.toml` keeps the typical density row on the schematics of every cell.
 
 | DAC | Input mirror |
 |---|---|
