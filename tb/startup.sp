@@ -2,11 +2,12 @@ startup: DAC, bias tree and IIN pin from a supply ramp, IREF from a source with 
 
 .param ramp=1u cpin=1p late=0
 .param hold=31.25u
-.param span=150u              $ run after the supply is final; the IIN pin needs 120 us at tt
+.param span=200u              $ run after the supply is final; the IIN pin needs about 150 us at slow_cold
 .param pd_a=0 pd_b=0.1u       $ photodiode currents of copies a and b, the two slowest to settle
 .csparam span={span}
 * The 1 pS shunts keep the slow_cold run of the second-cut integrators from stopping with
-* 'timestep too small' at 12.7 us, as the tree's lines come up.
+* 'timestep too small' at 12.7 us, as the tree's lines come up. The 50 ns step cap of each
+* transient does the same for the third cut's, which stopped 0.48 us into the ramp.
 .option method=gear gmin=1e-15 rshunt=1e12
 
 * SUPPLY, REFERENCE AND RESET
@@ -99,7 +100,7 @@ foreach ramp 1u 1m
     if start < 0
       let start = 0
     end
-    tran 100n $&stop $&start
+    tran 100n $&stop $&start 50n
     let out1 = i(vout1_a)
     let out2 = i(vout2_b)
     let sum2 = i(vsum2_a)
@@ -126,7 +127,7 @@ let arrival = 41u
 echo "arrival_late = $&arrival" >> startup_cases.txt
 let stop = arrival + $&span
 let start = arrival - 3u
-tran 100n $&stop $&start
+tran 100n $&stop $&start 50n
 let out1 = i(vout1_a)
 let out2 = i(vout2_b)
 let sum2 = i(vsum2_a)
