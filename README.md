@@ -15,7 +15,7 @@ Here b is the latched decision (1 steers the DAC's first output into s1), ID2 = 
 
 ## Results
 
-Figures from a whole `.ci/run` with an empty HOME on a clean clone of commit 118fb71 (every configuration in `signoff/`, CI exit 0). The models configuration (`signoff/cobcurrentsigma.toml`, verdict SIGNOFF OPEN) simulates the DAC and the input mirror from their extracted layouts and every other cell from its schematic, so its figures are in the mixed column. The schematic column is filled where a run used every cell's schematic. The margin is the worst figure's distance from its limit. Open rows stand in `signoff/pending` with their reasons.
+Figures from a whole `.ci/run` with an empty HOME on a clean clone of commit 48a298b (every configuration in `signoff/`, CI exit 0). The models configuration (`signoff/cobcurrentsigma.toml`, verdict SIGNOFF OPEN) simulates the DAC and the input mirror from their extracted layouts and every other cell from its schematic, so its figures are in the mixed column. The schematic column is filled where a run used every cell's schematic. The margin is the worst figure's distance from its limit. Open rows stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Schematic | DAC and mirror extracted, the rest schematic | Where | Margin | Status |
 |---|---|---|---|---|---|---|
@@ -25,7 +25,7 @@ Figures from a whole `.ci/run` with an empty HOME on a clean clone of commit 118
 | Second integrator's peak state current over its bias, 0.1 to 0.9 uA | at most 1 | | 0.703 | tt, 0.1 uA | 0.297 | met |
 | Input stage's loop phase margin, 2 pF photodiode | at least 45 deg | | 68.0 deg | tt | 23.0 deg | met |
 | Phase margin of the feedback amplifiers (DAC line and servo at IREF pin 1 and 10 pF, integrators' return servos and cascode booster with the states at 0.1, 1 and 1.9 of their bias in both static halves) | at least 45 deg | | 56.2 deg | fast_hot, return servos at 0.1 | 11.2 deg | met |
-| Start-up of the DAC outputs, branch biases and the IIN pin, ramps of 1 us and 1 ms | at most 50 us | | 120.2 us (tt), 88.6 us (fast_hot), no figure at slow_cold | tt | -70.2 us | open (pending): the IIN pin settles slowly without photocurrent, and the slow_cold run stopped at 0.48 us |
+| Start-up of the DAC outputs, branch biases and the IIN pin, ramps of 1 us and 1 ms | at most 50 us | | 147.8 us (120.1 us at tt, 88.5 us at fast_hot) | slow_cold | -97.8 us | open (pending): the IIN pin settles slowly without photocurrent; the currents alone settle by 33.7 us |
 | DC current gain of the first integrator, mean of the two static halves, worst of D = 0.1, 0.5, 0.9 | at least 40 dB | | 49.9 dB | fast_hot | 9.9 dB | met |
 | DC current gain of the second integrator | at least 40 dB | | 47.7 dB | fast_hot | 7.7 dB | met |
 | Input-referred noise at 0.5 uA, 10 Hz to 1 kHz (.noise estimate, one static half) | at most 150 pA | | 109.7 pA | slow_cold | 40.3 pA | met |
@@ -52,7 +52,7 @@ Integrator1's incremental output gain (`int1_copy_gain`, printed by the integrat
 
 The DAC and the input mirror pass the kit's DRC and LVS in their own configurations, and the DAC's planted layout fault (its capacitors' via stacks left out) and the input stage's planted circuit fault (compensation left out) are both caught.
 
-The whole `.ci/run` took 349 min of CPU (user time of every child, as CI prints it) and 56 min of wall time on 8 cores, with the four configurations running side by side and one other simulation sharing the machine. One modulator run at tt, 0.3 uA took 949 s of CPU on that loaded machine (11.7 min on a quieter one). Both are over their budgets and stand in `signoff/pending`.
+The whole `.ci/run` took 314 min of CPU (user time of every child, as CI prints it) and 46 min of wall time on 8 cores, with the four configurations running side by side. One modulator run at tt, 0.3 uA took 949 s of CPU on a machine loaded by another CI run (11.7 min on a quieter one). Both are over their budgets and stand in `signoff/pending`.
 
 ## Sign-off
 
@@ -83,7 +83,7 @@ make gds          # drawn cells into build/gds/, which every sign-off run needs 
 
 ## Start-up
 
-RST must stay high for at least 26 us after VDD and IREF reach their final values, which is when the DAC outputs and every branch bias are within 1 % (32.5 to 33.7 us after the supply at the three corners, startup bench, schematic with the DAC and the mirror extracted). The input stage is slower when the photodiode is dark, because only the 25 nA dark sink pulls the 2 pF pin down from near 0.63 V. The IIN pin is within 10 mV of its level 120 us after the supply at tt and 88.6 us at fast_hot with no photocurrent, and about 148 us at slow_cold. After RST release the loop needs its 32 settling cycles (62.5 us). The first valid sample therefore comes about 150 us after power-up in the worst case. This is above the 50 us of the start-up row and stands in `signoff/pending`.
+RST must stay high for at least 26 us after VDD and IREF reach their final values, which is when the DAC outputs and every branch bias are within 1 % (32.5 to 33.7 us after the supply at the three corners, startup bench, schematic with the DAC and the mirror extracted). The input stage is slower when the photodiode is dark, because only the 25 nA dark sink pulls the 2 pF pin down from near 0.63 V. The IIN pin is within 10 mV of its level 120 us after the supply at tt, 88.5 us at fast_hot and 147.8 us at slow_cold with no photocurrent. After RST release the loop needs its 32 settling cycles (62.5 us). The first valid sample therefore comes about 150 us after power-up in the worst case. This is above the 50 us of the start-up row and stands in `signoff/pending`.
 
 IREF must arrive with the supply. IREF applied 40 us after the supply makes out1 overshoot to 6.7 times its final current at tt with 10 pF on the pin, while RST is still high.
 
