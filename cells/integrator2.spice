@@ -117,7 +117,7 @@ xsd4 nline nline VSS VSS sg13_lv_nmos w=2u l=4u
 xsd5 nline nline VSS VSS sg13_lv_nmos w=2u l=4u
 xsd6 nline nline VSS VSS sg13_lv_nmos w=2u l=4u
 xst tail nline VSS VSS sg13_lv_nmos w=2u l=4u
-xspa load scopy tail VSS sg13_lv_nmos w=4u l=2u
+xspa load scopy tail VSS sg13_lv_nmos w=4u l=2u      $ 4u/2u, because the exchange does not cancel the servo offset
 xspb drive sdiode tail VSS sg13_lv_nmos w=4u l=2u
 xsla load load VDD VDD sg13_lv_pmos w=1u l=8u       $ small gate, keeps the mirror pole above the crossover
 xsma drive load VDD VDD sg13_lv_pmos w=1u l=8u

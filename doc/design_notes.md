@@ -263,3 +263,4 @@ The exchange bench holds each cell alone at its mean points and reads the leak a
 - **The integrators bench takes about 10 min a corner**, twice the second cut's, because each density point now runs both static halves with its own mean-point search. `option noopiter` halved the time per operating point but lost the operating point at D = 0.9 and was taken out again.
 - **The hold bench integrates its current on a 1 pF capacitor inside the deck.** A trapezoid over the printed points read -0.60 nA where the circuit gave -0.52 nA, and trtol = 1 was needed for successive ten-period windows to agree within 0.01 nA.
 - **Start-up bench stopped at slow_cold, 0.48 us into the 1 us supply ramp, 'timestep too small' on rst** (clean-clone CI run of 118fb71, third-cut integrators with their cascode bias diodes). The same bench had passed on the first third-cut cells. Fix: a 50 ns cap on the step of every transient in the deck, after which the slow_cold run passed the ramp.
+- **Deck and tool traps met while writing the exchange and hold benches.** In a control loop `if $half = a` reads `a` as a vector, so the loops run over 1 and 0. A `let` made before the first analysis lands in the const plot, and `print` then writes `const.density`, which the post cannot read. `echo` of a `.csparam` keeps six digits, so the hold post takes the period from the clock edges. `signoff sim ... --corner C` runs the 40 samples when a bench's rows carry `samples`, so nominal runs need `--samples 0`.
