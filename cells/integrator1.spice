@@ -59,9 +59,11 @@ xkb2n db clkn sdiode VSS sg13_lv_nmos w=0.5u l=0.13u
 * drain sits at the diode's, and the return then gives back what the copy draws, at every
 * corner without a trim. Devices C and D trade places on the same edges. Their cascodes keep
 * the switches' drops, which differ from switch to switch, off the return pair's drains.
-xm4 pcm gate VDD VDD sg13_lv_pmos w=4u l=8u         $ device C, return input in phase a
+* At ss, 85 C and 1.08 V with the state at 0.4 uA the stack has 0.34 V and the cascode falls
+* into triode, so the pair is W/L = 1 (Vdsat 0.17 V) to stay saturated under it.
+xm4 pcm gate VDD VDD sg13_lv_pmos w=6u l=6u         $ device C, return input in phase a
 xm4c pc pcas pcm VDD sg13_lv_pmos w=4u l=1u         $ cascode
-xm5 pdm gate VDD VDD sg13_lv_pmos w=4u l=8u         $ device D
+xm5 pdm gate VDD VDD sg13_lv_pmos w=6u l=6u         $ device D
 xm5c pd pcas pdm VDD sg13_lv_pmos w=4u l=1u         $ cascode
 xwc1 pc clkn copy VDD sg13_lv_pmos w=1u l=0.13u
 xwc1n pc clkp copy VSS sg13_lv_nmos w=1u l=0.13u

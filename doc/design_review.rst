@@ -294,7 +294,7 @@ stand in ``signoff/pending``.
      - serious
      - Fixed in the third cut. A matched 0.1 uA floor pair, exchanged with the rest, keeps
        current in the return input at an empty state. ``loops`` holds each state at 0.1, 1 and
-       1.9 times its branch bias in each static half: the return servos read 56.2 deg at
+       1.9 times its branch bias in each static half: the return servos read 61.1 deg at
        worst (fast_hot, 0.1). A scratch transient at fast_hot with the state below its range
        showed no ringing (design notes).
      - ``loops`` at every corner.
@@ -307,8 +307,8 @@ stand in ``signoff/pending``.
      - serious
      - Mended in the third cut: the diode and the copy, the return pair and the floor pair
        trade places on every clock edge (cases 33 to 42). Over 40 samples at slow_cold the
-       offset reads -0.00024 to +0.00010 of density at 3 sigma and integrator1's leak -0.049
-       to +0.115 %, so the smallest leak is still just negative there (pending).
+       offset reads -0.00022 to +0.00014 of density at 3 sigma and integrator1's leak -0.057
+       to +0.110 %, so the smallest leak is still just negative there (pending).
      - ``exchange`` and ``hold`` rows, 40 samples.
    * - 31
      - Integrator1's regulated cascode holds the output device's drain at the booster's Vgs,
@@ -394,7 +394,7 @@ mismatch samples where stated (cases 38 to 42). Case 43 was found by the exchang
        cut the sigma to 0.031 % but pump 9.3 fC a period (-4.2 nA).
      - moderate
      - The return pair and the floor pair are cascoded below their gates. The exchange bench
-       now reads -0.049 to +0.115 % (integrator1) and -0.019 to +0.074 % (integrator2) at
+       now reads -0.057 to +0.110 % (integrator1) and -0.029 to +0.064 % (integrator2) at
        3 sigma over 40 samples, so the smallest leak is still just negative (pending).
      - ``exchange``, 40 samples at slow_cold and fast_hot.
    * - 39
@@ -429,6 +429,12 @@ mismatch samples where stated (cases 38 to 42). Case 43 was found by the exchang
        the diode's plus the offset in both halves, about 57 nA of hold current per volt. With
        a 2u/1u pair the clocked hold current read -2.3 to +0.9 nA at 3 sigma at slow_cold.
      - moderate
-     - The servo pair is 4u/2u. The hold current reads -0.86 to +0.12 nA at 50 % duty and
-       -1.14 to +0.03 nA at the duty bound, which stays pending.
+     - The servo pair is 4u/2u. The hold current reads -0.77 to +0.22 nA at 50 % duty and
+       -1.25 to +0.41 nA at the duty bound, which stays pending.
      - ``hold``, 40 samples at slow_cold.
+   * - 44
+     - Integrator1 at ss, 1.08 V, 85 C, D = 0.9: with 0.34 V for the return stack its
+       cascode is in triode, 35.9 dB.
+     - serious
+     - Return pair 6u/6u (W/L of 1) in both cells. 43.2 dB.
+     - ``integrators`` in ``signoff/slow_hot_low.toml``.

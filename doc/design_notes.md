@@ -264,3 +264,20 @@ The exchange bench holds each cell alone at its mean points and reads the leak a
 - **The hold bench integrates its current on a 1 pF capacitor inside the deck.** A trapezoid over the printed points read -0.60 nA where the circuit gave -0.52 nA, and trtol = 1 was needed for successive ten-period windows to agree within 0.01 nA.
 - **Start-up bench stopped at slow_cold, 0.48 us into the 1 us supply ramp, 'timestep too small' on rst** (clean-clone CI run of 118fb71, third-cut integrators with their cascode bias diodes). The same bench had passed on the first third-cut cells. Fix: a 50 ns cap on the step of every transient in the deck, after which the slow_cold run passed the ramp.
 - **Deck and tool traps met while writing the exchange and hold benches.** In a control loop `if $half = a` reads `a` as a vector, so the loops run over 1 and 0. A `let` made before the first analysis lands in the const plot, and `print` then writes `const.density`, which the post cannot read. `echo` of a `.csparam` keeps six digits, so the hold post takes the period from the clock edges. `signoff sim ... --corner C` runs the 40 samples when a bench's rows carry `samples`, so nominal runs need `--samples 0`.
+
+## Integrators at ss, 85 C, 1.08 V
+
+- **Integrator1 at 35.9 dB at D = 0.9 (integrators bench, ss, 1.08 V, 85 C, wcs).** Neither the three sign-off corners nor the crossings had slow transistors hot at the low supply. There the state sits at 0.733 V for 0.4 uA, which leaves 0.34 V for the return stack. At 0.51 uA the 4u/8u return device needed 0.195 V of Vdsat and its 4u/1u cascode 0.138 V, and the cascode line left the cascode on the state side 0.10 V, so the cascode was in triode (gds 1.1 uS) and the return itself had only 49 mV above its Vdsat. Fix: the return pair is 6u/6u in both cells, W/L of 1 at about the same gate area, with a Vdsat of 0.166 V there. The bench now reads 43.2 dB at that corner (`signoff/slow_hot_low.toml`). The sizes below were compared on integrator1 alone with its state held by a source at 0.4 uA, both static halves (scratch deck, same corner):
+
+| Return pair | Return cascodes | Cascode diode | Gain at 0.4 uA |
+|---|---|---|---|
+| 4u/8u | 4u/1u | 0.3u/10u | 38.3 dB |
+| 6u/6u | 4u/1u | 0.3u/10u | 50.8 dB |
+| 6u/6u | 8u/1u | 0.3u/10u | 50.4 dB |
+| two 4u/8u | three 4u/1u | 0.3u/10u | 50.7 dB |
+| 6u/6u | 8u/1u | 0.5u/10u | 52.0 dB |
+| two 4u/8u | three 4u/1u | 0.5u/10u | 52.5 dB |
+
+  The wider pair is what matters. A wider cascode or a higher cascode line adds little, because the cascode is near weak inversion and its Vdsat stays near 0.13 V, so they were left as they were.
+- **The rest of the leak at that point is the input mirror's.** With an ammeter on each driver of the first state node (scratch copy of the bench deck, D = 0.9, clk low), the input mirror's output takes 6.2 nS and integrator1 4.3 nS of the node's 10.5 nS, against 1.51 uS of gm. The mirror's output stack has the same 0.35 V at 0.9 uA there. It was not changed, because the row is met.
+- **What the wider return costs.** Its gm rose by about 30 % at the same gate area, and its flicker noise enters the state node as input current: the noise bench at slow_cold reads 120.0 pA at 0.5 uA and 122.7 pA at 0.9 uA, against 109.7 and 112.6 pA before. The nominal leak at the mean points at slow_cold fell from 0.025 to 0.033 % to 0.018 to 0.024 % (scratch deck), so the smallest leak at mean - 3 sigma there moved from -0.049 to -0.057 % (integrator1) and from -0.019 to -0.029 % (integrator2), both already open. The return servos' margin at fast_hot with the states at 0.1 of their bias rose from 56.2 to 61.1 degrees.
