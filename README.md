@@ -15,48 +15,48 @@ Here b is the latched decision (1 steers the DAC's first output into s1), ID2 = 
 
 ## Results
 
-Figures from a whole `.ci/run` with an empty HOME on a clean clone of commit 48a298b (every configuration in `signoff/`, CI exit 0). The models configuration (`signoff/cobcurrentsigma.toml`, verdict SIGNOFF OPEN) simulates the DAC and the input mirror from their extracted layouts and every other cell from its schematic, so its figures are in the mixed column. The schematic column is filled where a run used every cell's schematic. The margin is the worst figure's distance from its limit. Open rows stand in `signoff/pending` with their reasons.
+Figures from a whole `.ci/run` with an empty HOME on a clean clone of commit e28d090 (every configuration in `signoff/`, CI exit 0). The models configuration (`signoff/cobcurrentsigma.toml`, verdict SIGNOFF OPEN) and `signoff/slow_hot_low.toml` (verdict SIGNOFF PASS) simulate the DAC and the input mirror from their extracted layouts and every other cell from its schematic, so their figures are in the mixed column. The schematic column is filled where a run used every cell's schematic. The margin is the worst figure's distance from its limit. Open rows stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Schematic | DAC and mirror extracted, the rest schematic | Where | Margin | Status |
 |---|---|---|---|---|---|---|
 | Ones-density error at 0.3 uA, 128 cycles after 32, typical | at most 0.015 | 0.0031 (`signoff/schematic.toml`) | 0.0031 | tt | 0.0119 | met |
 | Ones-density error at 0.3 uA, every corner | at most 0.025 | | 0.0109 | slow_cold | 0.0141 | met |
-| First integrator's peak state current over its bias, 0.1 to 0.9 uA | at most 1 | | 0.754 | slow_cold, 0.9 uA | 0.246 | met |
-| Second integrator's peak state current over its bias, 0.1 to 0.9 uA | at most 1 | | 0.703 | tt, 0.1 uA | 0.297 | met |
+| First integrator's peak state current over its bias, 0.1 to 0.9 uA | at most 1 | | 0.736 | slow_cold, 0.9 uA | 0.264 | met |
+| Second integrator's peak state current over its bias, 0.1 to 0.9 uA | at most 1 | | 0.543 | slow_cold, 0.9 uA | 0.457 | met |
 | Input stage's loop phase margin, 2 pF photodiode | at least 45 deg | | 68.0 deg | tt | 23.0 deg | met |
-| Phase margin of the feedback amplifiers (DAC line and servo at IREF pin 1 and 10 pF, integrators' return servos and cascode booster with the states at 0.1, 1 and 1.9 of their bias in both static halves) | at least 45 deg | | 56.2 deg | fast_hot, return servos at 0.1 | 11.2 deg | met |
+| Phase margin of the feedback amplifiers (DAC line and servo at IREF pin 1 and 10 pF, integrators' return servos and cascode booster with the states at 0.1, 1 and 1.9 of their bias in both static halves) | at least 45 deg | | 57.5 deg (return servos 61.1 deg) | fast_hot, DAC line at 1 pF | 12.5 deg | met |
 | Start-up of the DAC outputs, branch biases and the IIN pin, ramps of 1 us and 1 ms | at most 50 us | | 147.8 us (120.1 us at tt, 88.5 us at fast_hot) | slow_cold | -97.8 us | open (pending): the IIN pin settles slowly without photocurrent; the currents alone settle by 33.7 us |
-| DC current gain of the first integrator, mean of the two static halves, worst of D = 0.1, 0.5, 0.9 | at least 40 dB | | 49.9 dB | fast_hot | 9.9 dB | met |
-| DC current gain of the second integrator | at least 40 dB | | 47.7 dB | fast_hot | 7.7 dB | met |
-| Input-referred noise at 0.5 uA, 10 Hz to 1 kHz (.noise estimate, one static half) | at most 150 pA | | 109.7 pA | slow_cold | 40.3 pA | met |
+| DC current gain of the first integrator, mean of the two static halves, worst of D = 0.1, 0.5, 0.9 | at least 40 dB | | 43.2 dB (50.3 dB at fast_hot) | slow_hot_low (ss, 1.08 V, 85 C, `signoff/slow_hot_low.toml`) | 3.2 dB | met |
+| DC current gain of the second integrator | at least 40 dB | | 47.7 dB (48.0 dB at fast_hot) | slow_hot_low | 7.7 dB | met |
+| Input-referred noise at 0.5 uA, 10 Hz to 1 kHz (.noise estimate, one static half) | at most 150 pA | | 120.0 pA | slow_cold | 30.0 pA | met |
 | Full-scale gain error, 3 sigma of 40 samples | within +-3 % | | -1.04 % | slow_cold | 1.96 % | met |
-| Supply power at 0.1, 0.5 and 0.9 uA | at most 90 uW | | 24.2 uW | tt, 0.9 uA | 65.8 uW | met |
+| Supply power at 0.1, 0.5 and 0.9 uA | at most 90 uW | | 24.1 uW | tt, 0.9 uA | 65.9 uW | met |
 | Peak SNDR in a 1 kHz band, model | at least 56 dB | | | | | open: no model yet |
 | Model against transistors, ones-density at 0.3 uA | at most 0.015 | | | | | open: no model yet |
 | Common-gate headroom of the input stage (project row) | at least 50 mV | | 174.5 mV | slow_cold | 124.5 mV | met |
 | Density shift from the input path's offset, 3 sigma of 40 samples (project row) | within +-0.005 | | -0.0018 | slow_cold | 0.0032 | met |
-| Input-referred noise at 0.1 and 0.9 uA (project row) | at most 150 pA | | 112.6 pA | slow_cold, 0.9 uA | 37.4 pA | met |
-| Replica line's move through RST release, integrator1 / integrator2 (project rows) | within +-10 mV | | -2.62 / -2.45 mV | tt, 0.5 uA | 7.4 mV | met |
-| Smallest effective leak of each integrator, mean - 3 sigma of 40 samples (project rows, `exchange`) | at least 0 | -0.049 / -0.019 % | | slow_cold | -0.049 % | open (pending) |
-| Largest effective leak of each integrator, mean + 3 sigma of 40 samples (project rows, `exchange`) | at most 1 % | 0.300 / 0.249 % | | fast_hot | 0.700 % | met |
-| Integrator1's own offset at the first summing node as density, 3 sigma of 40 samples (project row, `exchange`) | within +-0.005 | -0.00061 | | fast_hot | 0.0044 | met |
-| Integrator1's clocked hold current, 50 % duty, nominal / 3 sigma of 40 samples (project rows, `hold`) | within +-1 nA | -0.44 / -0.86 nA | | fast_hot / slow_cold | 0.14 nA | met |
-| The same at the 49/51 % duty bound (project rows, `hold`) | within +-1 nA | -0.44 / -1.14 nA | | fast_hot / slow_cold | -0.14 nA | open (pending) |
+| Input-referred noise at 0.1 and 0.9 uA (project row) | at most 150 pA | | 122.7 pA | slow_cold, 0.9 uA | 27.3 pA | met |
+| Replica line's move through RST release, integrator1 / integrator2 (project rows) | within +-10 mV | | -2.62 / -2.44 mV | tt, 0.5 uA | 7.4 mV | met |
+| Smallest effective leak of each integrator, mean - 3 sigma of 40 samples (project rows, `exchange`) | at least 0 | -0.057 / -0.029 % | | slow_cold | -0.057 % | open (pending) |
+| Largest effective leak of each integrator, mean + 3 sigma of 40 samples (project rows, `exchange`) | at most 1 % | 0.284 / 0.237 % | | fast_hot | 0.716 % | met |
+| Integrator1's own offset at the first summing node as density, 3 sigma of 40 samples (project row, `exchange`) | within +-0.005 | -0.00058 | | fast_hot | 0.0044 | met |
+| Integrator1's clocked hold current, 50 % duty, nominal / 3 sigma of 40 samples (project rows, `hold`) | within +-1 nA | -0.33 / -0.77 nA | | fast_hot / slow_cold | 0.23 nA | met |
+| The same at the 49/51 % duty bound (project rows, `hold`) | within +-1 nA | -0.33 / -1.25 nA | | fast_hot / slow_cold | -0.25 nA | open (pending) |
 | DAC's own full-scale gain error, 3 sigma of 40 samples (`signoff/dac.toml`) | within +-3 % | | 2.51 % (DAC extracted) | slow_cold | 0.49 % | met |
 | Input mirror's own full-scale gain error, 3 sigma of 40 samples (`signoff/input_mirror.toml`) | within +-3 % | | 0.43 % (mirror extracted) | slow_cold | 2.57 % | met |
 | Peak SNDR, stretch | at least 62 dB | | | | | not measured |
-| First integrator's DC gain, stretch | at least 50 dB | | 49.9 dB | fast_hot | -0.1 dB | missed (printed only) |
-| Second integrator's DC gain, stretch | at least 50 dB | | 47.7 dB | fast_hot | -2.3 dB | missed (printed only) |
+| First integrator's DC gain, stretch | at least 50 dB | | 50.3 dB (43.2 dB at slow_hot_low, which has no stretch row) | fast_hot | 0.3 dB | met at the three sign-off corners (printed only) |
+| Second integrator's DC gain, stretch | at least 50 dB | | 48.0 dB | fast_hot | -2.0 dB | missed (printed only) |
 
 Integrator1's incremental output gain (`int1_copy_gain`, printed by the integrators bench, no row) reads 0.989 to 0.995 over the three corners against 1 +- 0.03. The exchange and hold benches run each integrator alone, so their figures are from the schematic only.
 
 The DAC and the input mirror pass the kit's DRC and LVS in their own configurations, and the DAC's planted layout fault (its capacitors' via stacks left out) and the input stage's planted circuit fault (compensation left out) are both caught.
 
-The whole `.ci/run` took 314 min of CPU (user time of every child, as CI prints it) and 46 min of wall time on 8 cores, with the four configurations running side by side. One modulator run at tt, 0.3 uA took 949 s of CPU on a machine loaded by another CI run (11.7 min on a quieter one). Both are over their budgets and stand in `signoff/pending`.
+The whole `.ci/run` took 364 min of CPU (user time of every child, as CI prints it) and 48.5 min of wall time on 8 cores, with the five configurations running side by side and, for its first 30 minutes, the crossings' block benches sharing the machine. One modulator run at tt, 0.3 uA took 11.7 min of CPU on a quiet machine before the return pair was widened (not measured since). Both are over their budgets and stand in `signoff/pending`.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). It runs every bench at the tt, slow_cold and fast_hot corners, the mismatch samples where a row asks for them, and holds each figure to the locked limits in `signoff/cobcurrentsigma.limits.toml`. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. While rows or parts stand in `signoff/pending` the verdict is `SIGNOFF OPEN`.
+The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). It runs every bench at the tt, slow_cold and fast_hot corners, the mismatch samples where a row asks for them, and holds each figure to the locked limits in `signoff/cobcurrentsigma.limits.toml`. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. While rows or parts stand in `signoff/pending` the verdict is `SIGNOFF OPEN`. `.ci/run` runs every configuration in `signoff/`. Besides the models configuration these are the drawn cells' own (`dac`, `input_mirror`), the typical density row on every cell's schematic (`schematic`) and the integrator gains at ss, 1.08 V, 85 C (`slow_hot_low`), a corner that the locked rows do not run at.
 
 ## Set-up and commands
 
@@ -68,7 +68,7 @@ make test         # measurement and post-processing tests (pytest)
 make gds          # drawn cells into build/gds/, which every sign-off run needs first
 ```
 
-`make signoff` runs the whole sign-off, as `.ci/run` does, and `make benches` runs the block benches at tt. `make crossings` runs the block benches at the crossings of the supply, temperature and process ranges that the three sign-off corners leave out (ss at -40 C and 1.32 V, ff at 85 C and 1.08 V, tt at both temperatures at 1.08 V, and the passives against the transistors). It is not part of CI.
+`make signoff` runs the whole sign-off of the models configuration, and `make benches` runs the block benches at tt. `make crossings` runs the block benches at the crossings of the supply, temperature and process ranges that the three sign-off corners leave out (ss at -40 C and 1.32 V, ss at 85 C and 1.08 V, ff at 85 C and 1.08 V, tt at both temperatures at 1.08 V, and the passives against the transistors). It is not part of CI.
 
 ## Ports
 
@@ -121,7 +121,7 @@ Each drawn cell has a configuration of its own (`signoff/dac.toml`, `signoff/inp
 | `crossings/` | the configuration of the crossing corners, outside the sign-off |
 | `cobcurrentsigma/` | measurement code that turns the benches' waveforms into figures |
 | `tests/` | tests of that code |
-| `signoff/` | the configurations (the whole IP, each drawn cell, and the schematic-only density row), the copy of the locked limits and the pending list |
+| `signoff/` | the configurations (the whole IP, each drawn cell, the schematic-only density row and the integrator gains at ss, 1.08 V, 85 C), the copy of the locked limits and the pending list |
 | `doc/` | design review and design notes |
 
 The Python packages are numpy (2.0 or later, for `np.trapezoid`), scipy, matplotlib and pytest from PyPI.

@@ -281,3 +281,4 @@ The exchange bench holds each cell alone at its mean points and reads the leak a
   The wider pair is what matters. A wider cascode or a higher cascode line adds little, because the cascode is near weak inversion and its Vdsat stays near 0.13 V, so they were left as they were.
 - **The rest of the leak at that point is the input mirror's.** With an ammeter on each driver of the first state node (scratch copy of the bench deck, D = 0.9, clk low), the input mirror's output takes 6.2 nS and integrator1 4.3 nS of the node's 10.5 nS, against 1.51 uS of gm. The mirror's output stack has the same 0.35 V at 0.9 uA there. It was not changed, because the row is met.
 - **What the wider return costs.** Its gm rose by about 30 % at the same gate area, and its flicker noise enters the state node as input current: the noise bench at slow_cold reads 120.0 pA at 0.5 uA and 122.7 pA at 0.9 uA, against 109.7 and 112.6 pA before. The nominal leak at the mean points at slow_cold fell from 0.025 to 0.033 % to 0.018 to 0.024 % (scratch deck), so the smallest leak at mean - 3 sigma there moved from -0.049 to -0.057 % (integrator1) and from -0.019 to -0.029 % (integrator2), both already open. The return servos' margin at fast_hot with the states at 0.1 of their bias rose from 56.2 to 61.1 degrees.
+- **Crossing runs stopped by signoff's 30-minute limit.** The integrators and startup benches at all eight crossings, started side by side with a whole `.ci/run`, ran about three times slower than alone and were stopped at 30 minutes with no figure. Fix: the crossings' startup bench allows 60 minutes, as in the models configuration, and the two benches were rerun after CI had finished, eight runs at a time, which finished in about 25 minutes.
