@@ -52,7 +52,7 @@ Integrator1's incremental output gain (`int1_copy_gain`, printed by the integrat
 
 The DAC and the input mirror pass the kit's DRC and LVS in their own configurations, and the DAC's planted layout fault (its capacitors' via stacks left out) and the input stage's planted circuit fault (compensation left out) are both caught.
 
-The whole `.ci/run` took 364 min of CPU (user time of every child, as CI prints it) and 48.5 min of wall time on 8 cores, with the five configurations running side by side and, for its first 30 minutes, the crossings' block benches sharing the machine. One modulator run at tt, 0.3 uA took 11.7 min of CPU on a quiet machine before the return pair was widened (not measured since). Both are over their budgets and stand in `signoff/pending`.
+A later clean-clone `.ci/run` of 49fbaa6, which changes only documents and the pending list, printed the same tables. It took 411 min of CPU (user time of every child, as CI prints it) and 52.7 min of wall time on 8 cores, with the five configurations running side by side. One modulator run at tt, 0.3 uA took 11.7 min of CPU, measured before the return pair was widened and not measured again since. Both are over their budgets and stand in `signoff/pending`.
 
 ## Sign-off
 
